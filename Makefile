@@ -19,3 +19,5 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 
 clean:
 	rm -rf build
+
+include mk/logic.mk

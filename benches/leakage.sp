@@ -1,15 +1,39 @@
-goa5t leakage trial
-xc wl we web blb vdd 0 goa5t_bitcell
+goa5t bit cell leakage at the low node
+
+* The default gmin of 1e-12 S would swamp the sub-pA currents at the low node
+.option gmin=1e-18
+
+xq wl we web blb vdd 0 goa5t_bitcell
+xqb wl we web blb vdd 0 goa5t_bitcell
 vdd vdd 0 {vdd}
 vwl wl 0 0
 vwe we 0 0
 vweb web 0 0
 vblb blb 0 0
-.nodeset v(xc.q)=0 v(xc.qb)={vdd}
-.op
+
+* Hold the low node at 10% of the supply, X left free
+vlowq xq.q 0 {0.1*vdd}
+vlowqb xqb.qb 0 {0.1*vdd}
+.csparam vdd={vdd}
+
 .control
-run
-print v(xc.q) v(xc.qb) v(xc.x)
-echo "ratio = 10"
+op
+
+* Pull-down is the driver channel current out of the low node plus its drain
+* junction (ibd is negative in reverse bias). Pull-up is the rest of the
+* current at the node: the holding source sinks pull-up minus pull-down.
+echo "state Q low"
+let i_pull_down = @m.xq.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xq.xmn2.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let i_pull_up = i(vlowq) + i_pull_down
+let ratio = i_pull_down / i_pull_up
+let x_mv = 1000 * v(xq.x)
+print i_pull_down i_pull_up ratio x_mv
+
+echo "state QB low"
+let i_pull_down = @m.xqb.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xqb.xmn1.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let i_pull_up = i(vlowqb) + i_pull_down
+let ratio = i_pull_down / i_pull_up
+let x_mv = 1000 * v(xqb.x)
+print i_pull_down i_pull_up ratio x_mv
 .endc
 .end

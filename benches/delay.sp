@@ -1,0 +1,64 @@
+goa5t strobe delay line, delay per code and off current
+
+* supplies: the line has its own so that its off current can be read
+vdd vdd 0 {vdd}
+vline vline 0 {vdd}
+
+* stimulus through kit buffers: one access per code, then EN low
+vstart start_src 0 pulse 0 {vdd} 5n 0.1n 0.1n 10n 20n 8
+vcode0 code0_src 0 pulse 0 {vdd} 20n 0.1n 0.1n 19.9n 40n 4
+vcode1 code1_src 0 pulse 0 {vdd} 40n 0.1n 0.1n 39.9n 80n 2
+vcode2 code2_src 0 pulse 0 {vdd} 80n 0.1n 0.1n 79.9n 160n 1
+ven en_src 0 pwl 0 {vdd} 165n {vdd} 165.1n 0
+xbstart start_src 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+xbcode0 code0_src 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbcode1 code1_src 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xbcode2 code2_src 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+xdut start code2 code1 code0 en strb vline 0 goa5t_delayline
+
+* load: eight capture flops, one control input and the wire
+xload0 strb d0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+xload1 strb d0 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xload2 strb d0 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xload3 strb d0 0 0 vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+xload4 strb d0 0 0 vdd vdd q4 sky130_fd_sc_hd__dfxtp_1
+xload5 strb d0 0 0 vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
+xload6 strb d0 0 0 vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
+xload7 strb d0 0 0 vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
+xcontrol strb 0 0 vdd vdd strb_b sky130_fd_sc_hd__inv_1
+vdata d0 0 0
+* estimate: STRB wire across the eight readout bits
+cwire strb 0 20f
+
+* Lower gmin so that it does not swamp the off current of the line.
+.option gmin=1e-15
+.tran 50p 400n
+
+* delay per code, START rising to STRB rising
+.meas tran t0 trig v(start) val={vdd/2} rise=1 targ v(strb) val={vdd/2} rise=1
+.meas tran t1 trig v(start) val={vdd/2} rise=2 targ v(strb) val={vdd/2} rise=2
+.meas tran t2 trig v(start) val={vdd/2} rise=3 targ v(strb) val={vdd/2} rise=3
+.meas tran t3 trig v(start) val={vdd/2} rise=4 targ v(strb) val={vdd/2} rise=4
+.meas tran t4 trig v(start) val={vdd/2} rise=5 targ v(strb) val={vdd/2} rise=5
+.meas tran t5 trig v(start) val={vdd/2} rise=6 targ v(strb) val={vdd/2} rise=6
+.meas tran t6 trig v(start) val={vdd/2} rise=7 targ v(strb) val={vdd/2} rise=7
+.meas tran t7 trig v(start) val={vdd/2} rise=8 targ v(strb) val={vdd/2} rise=8
+.meas tran tr7 trig v(start) val={vdd/2} fall=8 targ v(strb) val={vdd/2} fall=8
+.meas tran i_line avg i(vline) from=300n to=400n
+
+.meas tran delay_ns_c0 param='t0*1e9'
+.meas tran delay_ns_c1 param='t1*1e9'
+.meas tran delay_ns_c2 param='t2*1e9'
+.meas tran delay_ns_c3 param='t3*1e9'
+.meas tran delay_ns_c4 param='t4*1e9'
+.meas tran delay_ns_c5 param='t5*1e9'
+.meas tran delay_ns_c6 param='t6*1e9'
+.meas tran delay_ns_c7 param='t7*1e9'
+.meas tran step_min_ns param='1e9*min(min(min(t1-t0,t2-t1),min(t3-t2,t4-t3)),min(min(t5-t4,t6-t5),t7-t6))'
+.meas tran reset_ns_c7 param='tr7*1e9'
+.meas tran i_off_na param='-i_line*1e9'
+
+.save v(start) v(strb) i(vline)
+.end

@@ -1,0 +1,191 @@
+// March sequencer and checker
+`timescale 1ns / 1ps
+
+module goa5t_march (
+    input  logic       CLK,
+    input  logic [7:0] Q,
+    input  logic       CAL_DONE,
+    input  logic       CAL_ERR,
+    input  logic [2:0] CODE,
+    output logic       RST_N,
+    output logic       CE,
+    output logic       WEN,
+    output logic [4:0] A,
+    output logic [7:0] D,
+    output logic       TEST_CODE_EN,
+    output logic [2:0] TEST_CODE,
+    output logic       MARK1,
+    output logic       MARK2,
+    output logic       FINISH
+);
+
+    // fixed cycle plan: a request driven after edge k is performed at k+1
+    localparam int RESET_CYCLES  = 2;
+    localparam int CAL_WINDOW    = 64;
+    localparam int PATTERN_START = 70;
+    localparam int READBACK      = PATTERN_START + 32;
+    localparam int MARK1_EDGE    = READBACK + 1 + 1;
+    localparam int MARK2_EDGE    = READBACK + 3 + 1;
+
+    int         edge_count;
+    int         bits_ok;
+    int         cal_cycles;
+    int         cal_code;
+    int         cal_err;
+    int         c31;
+    int         c_all;
+    int         cal_excess_steps;
+    logic       round_pass;
+    logic       count_bits;
+
+    logic       pending_read;
+    logic       pending_count;
+    logic [7:0] pending_expect;
+
+    function automatic logic [7:0] checker_word(input int word);
+        return (((word >> 1) + (word & 1)) % 2 == 1) ? 8'hFF : 8'h00;
+    endfunction
+
+    // judge each read at the second edge after its request
+    always @(posedge CLK) begin
+        if (pending_read) begin
+            if (Q !== pending_expect)
+                round_pass = 1'b0;
+            if (pending_count)
+                for (int b = 0; b < 8; b++)
+                    if (Q[b] === pending_expect[b])
+                        bits_ok++;
+        end
+        pending_read   = CE && !WEN;
+        pending_count  = count_bits;
+        pending_expect = D;
+    end
+
+    // advance one cycle and place the marks
+    task automatic tick();
+        @(posedge CLK);
+        edge_count++;
+        MARK1 <= (edge_count == MARK1_EDGE);
+        MARK2 <= (edge_count == MARK2_EDGE);
+    endtask
+
+    // drive one request for the next cycle (a read carries its expected data on D)
+    task automatic request(input logic ce, input logic wen, input int word,
+                           input logic [7:0] data, input logic count);
+        tick();
+        CE         <= ce;
+        WEN        <= wen;
+        A          <= word[4:0];
+        D          <= data;
+        count_bits <= count;
+    endtask
+
+    task automatic idle(input int cycles);
+        repeat (cycles) request(1'b0, 1'b0, 0, 8'h00, 1'b0);
+    endtask
+
+    task automatic write_read_all(input logic invert);
+        for (int w = 0; w < 32; w++)
+            request(1'b1, 1'b1, w, invert ? ~checker_word(w) : checker_word(w), 1'b0);
+        for (int w = 0; w < 32; w++)
+            request(1'b1, 1'b0, w, invert ? ~checker_word(w) : checker_word(w), 1'b1);
+    endtask
+
+    // set the override code in an idle cycle, clear of any read
+    task automatic force_code(input int code);
+        idle(1);
+        TEST_CODE_EN <= 1'b1;
+        TEST_CODE    <= code[2:0];
+        round_pass    = 1'b1;
+    endtask
+
+    initial begin
+        edge_count   = 0;
+        bits_ok      = 0;
+        round_pass   = 1'b1;
+        pending_read = 1'b0;
+        RST_N       <= #1 1'b0;
+        CE           = 1'b0;
+        WEN          = 1'b0;
+        A            = 5'd0;
+        D            = 8'h00;
+        count_bits   = 1'b0;
+        MARK1        = 1'b0;
+        MARK2        = 1'b0;
+        FINISH       = 1'b0;
+        TEST_CODE_EN = 1'b0;
+        TEST_CODE    = 3'd0;
+
+        // reset, then calibration within its window (99 fails the row)
+        $display("march: reset for %0d cycles", RESET_CYCLES);
+        repeat (RESET_CYCLES) tick();
+        RST_N <= 1'b1;
+        cal_cycles = 99;
+        for (int n = 1; n <= CAL_WINDOW; n++) begin
+            tick();
+            if (CAL_DONE === 1'b1) begin
+                cal_cycles = n - 1;
+                break;
+            end
+        end
+        cal_code = CODE;
+        cal_err  = (CAL_ERR === 1'b1);
+        $display("march: calibration took %0d cycles, code %0d, error %0d",
+                 cal_cycles, cal_code, cal_err);
+
+        // pad to the fixed start of the pattern
+        while (edge_count < PATTERN_START - 1)
+            tick();
+
+        // checkerboard and its inverse at the calibrated code
+        $display("march: checkerboard from cycle %0d", edge_count + 1);
+        write_read_all(1'b0);
+        $display("march: inverse checkerboard from cycle %0d", edge_count + 1);
+        write_read_all(1'b1);
+        idle(3);
+        $display("march: %0d of 512 bits read correctly", bits_ok);
+
+        // word 31 at every code
+        c31 = 8;
+        for (int c = 0; c < 8; c++) begin
+            force_code(c);
+            request(1'b1, 1'b1, 31, 8'h00, 1'b0);
+            request(1'b1, 1'b0, 31, 8'h00, 1'b0);
+            idle(3);
+            if (round_pass && c31 == 8)
+                c31 = c;
+        end
+        $display("march: word 31 first passes at code %0d", c31);
+
+        // every word from that code upward
+        c_all = 8;
+        for (int c = c31; c < 8; c++) begin
+            force_code(c);
+            for (int w = 0; w < 32; w++)
+                request(1'b1, 1'b1, w, 8'h00, 1'b0);
+            for (int w = 0; w < 32; w++)
+                request(1'b1, 1'b0, w, 8'h00, 1'b0);
+            idle(3);
+            $display("march: every word at code %0d: %s", c, round_pass ? "pass" : "fail");
+            if (round_pass) begin
+                c_all = c;
+                break;
+            end
+        end
+        idle(1);
+        TEST_CODE_EN <= 1'b0;
+
+        // 99 fails the row: no code read every word correctly
+        cal_excess_steps = (c_all < 8) ? cal_code - c_all : 99;
+
+        $display("bits_ok = %0d", bits_ok);
+        $display("cal_cycles = %0d", cal_cycles);
+        $display("cal_excess_steps = %0d", cal_excess_steps);
+        $display("cal_code = %0d", cal_code);
+        $display("cal_err = %0d", cal_err);
+        FINISH <= 1'b1;
+        tick();
+        $finish;
+    end
+
+endmodule
