@@ -1,4 +1,4 @@
-goa5t column read disturb, one 0 read 16 times
+goa5t column read disturb, one 0 read 128 times
 
 vdd vdd 0 {vdd}
 vlow low 0 0
@@ -33,8 +33,8 @@ xload bl 0 0 vdd vdd blout sky130_fd_sc_hd__inv_1
 vwr swr 0 pwl(0 0 1n 0 1.1n {vdd} 5.5n {vdd} 5.6n 0)
 vwlw swl0 wlr pwl(0 0 2n 0 2.1n {vdd} 4.5n {vdd} 4.6n 0)
 vdin sdin 0 0
-vrd srd 0 pulse(0 {vdd} 21n 0.1n 0.1n 6.4n 20n 16)
-vwlr wlr sall pulse(0 {vdd} 21.6n 0.1n 0.1n 5.3n 20n 16)
+vrd srd 0 pulse(0 {vdd} 21n 0.1n 0.1n 6.4n 20n 128)
+vwlr wlr sall pulse(0 {vdd} 21.6n 0.1n 0.1n 5.3n 20n 128)
 vall sall 0 pulse(0 {vdd} 9n 0.1n 0.1n 1.9n 20n)
 
 * Start cell 0 at 1, so that the write must flip it
@@ -42,8 +42,9 @@ vall sall 0 pulse(0 {vdd} 9n 0.1n 0.1n 1.9n 20n)
 + v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0 v(xcol.xc5.q)=0 v(xcol.xc5.qb)={vdd} v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0 v(xcol.xc7.q)=0 v(xcol.xc7.qb)={vdd}
 + v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0 v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0 v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
 + v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0 v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0 v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
-.tran 20p 340n
+.tran 20p 2580n
 .save v(xcol.xc0.q) v(xcol.xc0.qb) v(bl)
++ v(xcol.xc1.q) v(xcol.xc2.qb) v(xcol.xc3.q) v(xcol.xc4.qb) v(xcol.xc5.q) v(xcol.xc6.qb) v(xcol.xc7.q) v(xcol.xc8.qb) v(xcol.xc9.q) v(xcol.xc10.qb) v(xcol.xc11.q) v(xcol.xc12.qb) v(xcol.xc13.q) v(xcol.xc14.qb) v(xcol.xc15.q)
 
 .control
 run
@@ -51,7 +52,7 @@ run
 * Strobe 3 ns after WL0 rises in each read
 let reads_ok = 0
 let n = 0
-while n < 16
+while n < 128
   let t = (21.6 + 3.0 + 20 * n) * 1e-9
   meas tran bl_strobe find v(bl) at=$&t
   if bl_strobe < vdd / 2
@@ -60,14 +61,42 @@ while n < 16
   let n = n + 1
 end
 
-* Track QB and Q over the reads
-meas tran qb_min min v(xcol.xc0.qb) from=20n to=340n
-meas tran q_max max v(xcol.xc0.q) from=20n to=340n
+* Track QB and Q of the read cell
+meas tran qb_min min v(xcol.xc0.qb) from=20n to=2580n
+meas tran q_max max v(xcol.xc0.q) from=20n to=2580n
 meas tran q_first find v(xcol.xc0.q) at=39.5n
-meas tran q_last find v(xcol.xc0.q) at=339.5n
+meas tran q_late find v(xcol.xc0.q) at=2259.5n
+meas tran q_last find v(xcol.xc0.q) at=2579.5n
 let qb_min_pct = 100 * qb_min / vdd
 let q_max_pct = 100 * q_max / vdd
 let q_creep_mv = 1000 * (q_last - q_first)
-print qb_min_pct q_max_pct q_creep_mv reads_ok
+let q_late_creep_mv = 1000 * (q_last - q_late)
+
+* Track the low nodes of the idle rows over the last 16 reads
+let idle_end_max = -vdd
+let idle_creep_max = -vdd
+foreach cell 2 4 6 8 10 12 14
+  meas tran low_late find v(xcol.xc{$cell}.qb) at=2259.5n
+  meas tran low_last find v(xcol.xc{$cell}.qb) at=2579.5n
+  if low_last > idle_end_max
+    let idle_end_max = low_last
+  end
+  if low_last - low_late > idle_creep_max
+    let idle_creep_max = low_last - low_late
+  end
+end
+foreach cell 1 3 5 7 9 11 13 15
+  meas tran low_late find v(xcol.xc{$cell}.q) at=2259.5n
+  meas tran low_last find v(xcol.xc{$cell}.q) at=2579.5n
+  if low_last > idle_end_max
+    let idle_end_max = low_last
+  end
+  if low_last - low_late > idle_creep_max
+    let idle_creep_max = low_last - low_late
+  end
+end
+let idle_end_pct = 100 * idle_end_max / vdd
+let idle_late_creep_mv = 1000 * idle_creep_max
+print qb_min_pct q_max_pct q_creep_mv q_late_creep_mv idle_end_pct idle_late_creep_mv reads_ok
 .endc
 .end

@@ -41,7 +41,7 @@ set num_threads=1
 save vcore#branch
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save xcore.xcol$column.xc$row.q xcore.xcol$column.xc$row.qb
+    save xcore.xcol{$column}.xc{$row}.q xcore.xcol{$column}.xc{$row}.qb
   end
 end
 echo "standby: checkerboard write, then the clock stops"
@@ -56,8 +56,8 @@ echo "i_standby_ua = $&i_standby_ua"
 * split between the storage nodes of every cell
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q_end find v(xcore.xcol$column.xc$row.q) at=2u
-    meas tran qb_end find v(xcore.xcol$column.xc$row.qb) at=2u
+    meas tran q_end find v(xcore.xcol{$column}.xc{$row}.q) at=2u
+    meas tran qb_end find v(xcore.xcol{$column}.xc{$row}.qb) at=2u
     let split_pct = abs(q_end - qb_end)/vdd_level*100
     echo "split_pct = $&split_pct"
   end

@@ -1,0 +1,184 @@
+Design review
+=============
+
+The plan of goa5t was reviewed before design work started, by reading and
+hand calculation only. The table below keeps each fault that was found, how
+serious it is, what the design does about it and which bench or run covers
+it. A second reading of the plan gave the cases D1 to D6 further down. The
+figures quoted are schematic figures unless a row says otherwise, and the
+README lists the runs that made them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read of 0 at ff starts like a write of 1 into a floating BLB. QB
+       shares its charge with X and BLB and can fall far enough to turn P1
+       on, so the cell flips.
+     - Serious
+     - Read-stability window between writing against the clamp and holding
+       against a floating BLB. Short self-timed read, P2 sized against
+       N1 and N3.
+     - disturb bench (16 reads of one 0, lowest QB and highest Q), march
+   * - R2
+     - At ss, 1.62 V and 0 C the follower N1 and N3 lifts BLB only to about
+       0.95 V, close to the threshold of a standard sense NMOS, and the read
+       misses 8 ns.
+     - Serious
+     - N3 and the evaluate NMOS are nfet_01v8_lvt, and the read budget is
+       taken against the follower ceiling.
+     - blbread bench (BLB peak, time to the sense threshold, BL fall), march
+       t_access_ns at ss
+   * - R3
+     - A read that lasts as long as a long clock high phase lets the other
+       15 cells of the column leak into the released BLB until the sense
+       NMOS fires and the selected cell flips.
+     - Serious
+     - Every access and X reset is self-timed from the rising clock edge, and
+       a read ends a fixed delay after STRB.
+     - hammer bench (15 cells at 1, one 0 read 32 times, and the converse
+       column). The march variant with CLK held high for 10 us is not built
+       yet and is on the pending list.
+   * - R4
+     - When N3 leaks no more than a driver, X rises at sf and 70 C and the
+       pull-down of the low node collapses.
+     - Serious
+     - N3 twice the width of a driver, and the leakage bench leaves X free.
+     - leakage bench at every corner, 0 C and 70 C
+   * - R5
+     - Threshold mismatch spreads the log of the leakage ratio by about
+       0.9 per sigma, so a nominal ratio of 1 fails half of the samples.
+     - Serious
+     - Nominal ratio of at least 7 at every corner and temperature. Not met
+       at 0 C (see the pending list).
+     - retention bench, 40 samples at ss and ff, 0 C and 70 C
+   * - R6
+     - An unwritten core starts at the symmetric operating point with both
+       storage nodes high, which doubles the array leakage.
+     - Serious
+     - The standby bench writes a checkerboard first and prints the smallest
+       split between Q and QB over all 256 cells.
+     - standby bench, split_pct
+   * - R7
+     - An X reset while WE is still high writes 1 into all 16 cells of a
+       column.
+     - Serious
+     - Hard ordering: WE and WEB low in every column before ALL rises, and ALL
+       low before the next RD or WR, each with 0.3 ns margin.
+     - timing bench, all_after_we_ns and cycle_end_ns, at every corner
+   * - R8
+     - A sweep that reads only word 31 compares the calibration with itself,
+       so cal_excess can never fail.
+     - Serious
+     - The sweep reads all 32 words holding 0x00 at each code, and the figure
+       is the calibrated code minus the shortest code at which every word
+       passes.
+     - march at every corner. The planted logic fault is not built yet.
+   * - R9
+     - The whole-core march may take about 44 minutes of CPU at one corner.
+     - Serious
+     - CPU of a 20-cycle run measured first and scaled. The whole pattern is
+       kept, and the march has its own time-out.
+     - CPU times in the design notes and the README
+   * - R10
+     - Calibration that reads one written word up to eight times judges
+       later codes on a disturbed cell.
+     - Moderate
+     - goa5t_cal writes 0x00 before every trial read.
+     - march (cal_cycles), logic test case with a decaying word
+   * - R11
+     - The slowest of 256 mismatched cells may be 0.3 to 0.6 ns slower than
+       word 31, against one guard step.
+     - Moderate
+     - The sweep compares every word. The mismatch march is not built yet.
+     - on the pending list, together with D4
+   * - R12
+     - The clamp-to-wordline gap is smallest at sf and at ff with 1.98 V and
+       0 C, and the march only shows a full flip.
+     - Moderate
+     - WLEN starts from the clamp gate sensed at the far column.
+     - timing bench clamp_margin_ns, ctrl bench at every corner and at ff,
+       1.98 V, 0 C
+   * - R13
+     - The X reset of 16 wordlines draws about 58 uA at 50 MHz, more than its
+       budget.
+     - Moderate
+     - 60 uA budget, taken from the reserve.
+     - power bench at tt
+   * - R14
+     - A drawn column judged only in the models configuration gets no DRC,
+       LVS or extraction.
+     - Moderate
+     - The drawn column gets a layout key and a configuration of kind analog
+       of its own.
+     - not built yet (drawn column on the pending list)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Repeated reads of a 0 dip QB, so P1 charges the undriven low node a
+       little on every read. Only leakage removes that charge, so a read-only
+       workload could pump the node until the cell flips.
+     - Serious
+     - The charge let into a low node by one access must stay below what
+       leakage removes in a cycle at 0 C, in the selected row and the idle
+       rows.
+     - disturb bench, 128 reads of one 0 with the low nodes of the idle rows
+       tracked
+   * - D2
+     - A nominal leakage ratio of 7 passes 40 samples but leaves about four
+       of 256 cells below a ratio of 1.
+     - Serious
+     - The nominal ratio must reach about 37 (4 sigma of the log at 0.9 per
+       sigma) at every corner and temperature, checked from the sampled mean
+       and sigma of the log.
+     - on the pending list under self_refresh
+   * - D3
+     - A code calibrated at 1.98 V is never read with at 1.62 V, where BLB
+       slows about 2.6 times and the delay line only about 1.5 times.
+     - Serious
+     - The delay line must track the read path within one guard step.
+     - a drift bench that calibrates at each supply and temperature extreme
+       and reads at the others, not built yet (pending)
+   * - D4
+     - One guard step may not cover a bit that mismatch makes slower than
+       word 31.
+     - Serious
+     - Delay step sized so that one guard step covers the slowest of 256
+       bits against the slowest of word 31.
+     - fixed-seed mismatch bench of the read delay, not built yet (pending)
+   * - D5
+     - A 1 read against 15 zeros in its column at ff, 1.98 V, 70 C, where the
+       zeros' N3 leak into the floating BLB.
+     - Moderate
+     - Read ends a fixed delay after STRB, and the hammer bench has a column
+       that reads a 1 against 15 zeros.
+     - hammer bench reads1_ok at every corner. The extracted column is not
+       drawn yet.
+   * - D6
+     - The standby and active rows judge the core alone, while goa5t_cal is
+       part of the macro.
+     - Moderate
+     - goa5t_cal gets an entry in both budgets, and its leakage and 50 MHz
+       current are added to the figures the rows judge.
+     - not built yet, because the flow that gives its power is not built
+       (pending)

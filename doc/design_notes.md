@@ -19,3 +19,21 @@ With gmin out of the way, a scratch sweep of single devices at 0.18 V across the
 | ff | 0.2 pA | 0.23 pA |
 
 The pfet's current is almost all gate-induced drain leakage (`igidl` in the BSIM4 output), which barely moves with temperature or channel length, while the lvt driver's subthreshold current falls by two orders of magnitude from 70 C to 0 C. So the pull-up leakage of the off PMOS exceeds the pull-down leakage of an equal-width lvt driver at 0 C in four of the five corners, and the leakage inequality of the cell's paper (Section II.A) fails there unless the driver is tens of times wider than the PMOS. The sizing attempts made against it, and their figures, are recorded below.
+
+The leakage bench (low node held at 10% of the supply, X left free) was run at all five corners, 0 C and 70 C, after each attempt. The ratio is pull-down over pull-up leakage at the low node, and the specification asks for at least 1.
+
+| Attempt | P1, P2 (W/L um) | N1, N2 (W/L um) | N3 (W/L um) | Ratio at 0 C (tt, ss, ff, sf, fs) | Ratio at 70 C (tt, ss, ff, sf, fs) |
+|---|---|---|---|---|---|
+| 1 | minimum | minimum | minimum | 0.0015, 0.0009, 0.001, 0.56, 1.6e-6 | 0.002, 0.007, 0.0015, 0.59, 4e-5 |
+| 2 | 0.42/0.5 | 1.0/0.15 | 2.0/0.15 | 0.060, 0.070, 0.064, 1.75, 0.0027 | 6.8, 5.3, 8.0, 56.7, 0.76 |
+| 3 (kept) | 1.0/0.35 | 1.0/0.15 | 2.0/0.15 | 0.18, 0.24, 0.15, 5.98, 0.0073 | 8.24, 4.57, 11.7, 46.7, 1.22 |
+
+Attempt 3 is kept because it meets the ratio at 70 C in every corner and comes closest at 0 C. At 0 C the ratio is still below 1 in four corners, worst at fs (0.0073). Closing it would need drivers wider by the inverse of that ratio, more than a hundred times, which would leave no read-stability window, so self_refresh stays on the pending list with these figures. The retention bench agrees: over 40 samples the low node reaches 27.2% (tt), 31.0% (ss) and 26.8% (ff) of the supply at 0 C, against 10%, and stays inside it at 70 C. The high node holds above 90% everywhere.
+
+## Loop variables swallowed by node names
+
+The first standby run at ff gave no figure, with 512 "no such vector" errors. In an ngspice control loop, `$column.xc$row.q` is read as the variables `column.xc` and `row.q`, because a variable name may contain a dot. The benches now write `{$column}` and `{$row}` wherever a loop variable sits inside a node name.
+
+## Low nodes below ground after a write
+
+The 128-read disturb runs show every low node of the column sitting 0.13 to 0.34 V below ground, selected and idle rows alike. The falling edges of WE and WEB couple through the gate-drain overlap of N1 and N2 into the undriven low node, and nothing restores it except leakage and the drain junction. This helps retention during reads, so no change was made. The read cell's low node creeps up by 9 to 30 mV over the first 16 reads and then stays within 1 mV, so repeated reads do not pump it toward a flip.
