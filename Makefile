@@ -6,7 +6,7 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist test clean
 
 all: netlist
 
@@ -16,6 +16,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 	@mkdir -p build/xschem/raw $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem/raw $<
 	tclsh scripts/top_subckt.tcl build/xschem/raw/$*.spice $@
+
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Sign off every configuration, then print what is still open
+test: netlist logic-test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "test: signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "test: open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

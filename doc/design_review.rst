@@ -157,8 +157,13 @@ Cases of the second reading
        slows about 2.6 times and the delay line only about 1.5 times.
      - Serious
      - The delay line must track the read path within one guard step.
-     - a drift bench that calibrates at each supply and temperature extreme
-       and reads at the others, not built yet (pending)
+     - The case holds. blbread and delay were run at the five processes,
+       0 C and 70 C, 1.62 V and 1.98 V. From 1.98 V to 1.62 V the read path
+       (WL to BL at half supply) slows by 0.65 to 1.41 ns and the delay line
+       at code 1 by only 0.36 to 0.86 ns. At fs and 0 C the strobe loses
+       0.87 ns against the data, twice the 0.44 ns step. Still open, with
+       the drift bench that calibrates at each extreme and reads at the
+       others on the pending list
    * - D4
      - One guard step may not cover a bit that mismatch makes slower than
        word 31.

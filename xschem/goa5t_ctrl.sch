@@ -263,7 +263,7 @@ T {Estimate: 16 N3 gates and wire} 2870 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2850 -280 0 1 {name=l141 lab=REPLICA_WL}
 C {lab_pin.sym} 2850 -220 0 1 {name=l142 lab=VSS}
 T {Adds the 0.3 ns between the last wordline low and RD or WR falling} 2920 -380 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s25_1.sym} 3000 -300 0 0 {name=xreplicamargin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 3000 -300 0 0 {name=xreplicamargin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2960 -300 0 0 {name=l143 lab=REPLICA_WL}
 C {lab_pin.sym} 3040 -300 0 1 {name=l163 lab=REPLICA_LATE}
 C {sky130_stdcells/inv_1.sym} 3100 -200 0 0 {name=xreplicasense VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
