@@ -5,8 +5,8 @@ The plan of goa5t was reviewed before design work started, by reading and
 hand calculation only. The table below keeps each fault that was found, how
 serious it is, what the design does about it and which bench or run covers
 it. A second reading of the plan gave the cases D1 to D6 further down. The
-figures quoted are schematic figures unless a row says otherwise, and the
-README lists the runs that made them.
+figures quoted come from `signoff sim` runs of the bench that each row
+names, on the schematic netlists. The design notes give the command lines.
 
 Findings of the first review
 ----------------------------
@@ -143,7 +143,9 @@ Cases of the second reading
        leakage removes in a cycle at 0 C, in the selected row and the idle
        rows.
      - disturb bench, 128 reads of one 0 with the low nodes of the idle rows
-       tracked
+       tracked, at every corner. Every low node settles below ground and
+       moves by less than 1 mV over the last 16 reads (rows read_disturb,
+       read_pump, idle_pump and idle_low)
    * - D2
      - A nominal leakage ratio of 7 passes 40 samples but leaves about four
        of 256 cells below a ratio of 1.
@@ -170,15 +172,22 @@ Cases of the second reading
      - Serious
      - Delay step sized so that one guard step covers the slowest of 256
        bits against the slowest of word 31.
-     - fixed-seed mismatch bench of the read delay, not built yet (pending)
+     - The case holds at ss. blbread was run over 40 mismatch samples at ss
+       and fs (schematic). At ss the read time (WL to BL) has a mean of
+       2.20 ns and a sigma of 0.21 ns, so the 0.64 ns step is 3.0 sigma.
+       The slowest of 256 bits lies about 1.5 sigma above the slowest of
+       word 31 in a typical macro, but about 3.8 sigma above it in the
+       worst 1% of macros. At fs the sigma is 0.06 ns against a 0.29 ns
+       step. Still open, with the mismatch bench on the pending list
    * - D5
      - A 1 read against 15 zeros in its column at ff, 1.98 V, 70 C, where the
        zeros' N3 leak into the floating BLB.
      - Moderate
      - Read ends a fixed delay after STRB, and the hammer bench has a column
        that reads a 1 against 15 zeros.
-     - hammer bench reads1_ok at every corner. The extracted column is not
-       drawn yet.
+     - hammer bench at every corner, 32 reads of a 1 against 15 zeros and
+       32 reads of a 0 against 15 ones (rows hammer_read1 and
+       hammer_read0). The extracted column is not drawn yet
    * - D6
      - The standby and active rows judge the core alone, while goa5t_cal is
        part of the macro.

@@ -60,3 +60,11 @@ The read path slows 2 to 4.8 times, because the follower ceiling of BLB falls wi
 ## Wordline off too close to the end of RD or WR at fast corners
 
 The timing bench at all five corners (`signoff sim signoff/goa5t.toml timing --corner sf,fs,ff,tt`, schematic) gave a wordline-off margin of 0.254 ns at ff and 0.282 ns at fs, against the 0.3 ns that the plan requires for every hard ordering. The margin came from one clkdlybuf4s25_1 after the wordline replica in goa5t_ctrl, whose delay shrinks with the fast NMOS and the high supply. It is now a clkdlybuf4s50_1, which adds a little under 0.2 ns to the end of every access.
+
+## One guard step against mismatch at ss
+
+Calibration times only the eight bits of word 31, and the guard step must cover every slower bit. blbread was run over 40 fixed-seed mismatch samples at ss and fs (a scratch row on `blbread.t_bl_ns` with `samples = 40`, schematic). The read time from WL to BL had a mean of 2.20 ns and a sigma of 0.21 ns at ss, and a mean of 0.47 ns and a sigma of 0.06 ns at fs. The mean under mismatch at ss lies 0.33 ns above the run without mismatch (1.87 ns), and the cause of that shift has not been looked into.
+
+With the first passing code just at the slowest bit of word 31, the guard step alone separates the strobe from that bit, which is 0.64 ns (3.0 sigma) at ss. The slowest of 256 bits sits about 2.9 sigma above the mean in a typical macro and the slowest of eight about 1.4 sigma, so a typical macro has 1.5 sigma to spare. In the worst 1% of macros the gap grows to about 3.8 sigma, which the step does not cover. At fs the step is 4.8 sigma and covers it. The step or the calibration word must change, and the mismatch bench that gates this is on the pending list.
+
+The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 fF, sized for the minimum N3 of the first cell. The cell's N3 is now 2 um wide and its gate takes 2.5 fF (a scratch ngspice run at tt), so the replica now carries sixteen such gates as one 16-finger nfet_01v8_lvt, which follows the process corner, plus 10 fF of wire. The ctrl bench's wordline load was stale in the same way and now uses the cell's N3. After both changes the timing bench gives margins of at least 0.347 ns (clamp), 0.405 ns (wordline off) and 0.778 ns (X reset after WE) over the five corners, and the longest cycle ends 12.81 ns after the clock edge at ss. The ctrl bench at ff, 1.98 V and 0 C gives 0.335 ns, 0.386 ns and 0.767 ns.
