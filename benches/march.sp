@@ -63,8 +63,6 @@ xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 set num_threads=1
 save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0
 let half = 0.5*vdd_level
-setcs root = "$ROOT"
-cd $root
 
 * Stop once the sequencer has printed its counts. The longest sweep is
 * about 790 cycles, so 16.5 us is never the end of a complete run.
