@@ -59,6 +59,9 @@ xload1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__inv_1
 xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
+.options klu
+
 .control
 set num_threads=1
 save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0

@@ -47,6 +47,9 @@ xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 
 .tran 0.5n 405n
 
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
+.options klu
+
 .control
 set num_threads=1
 save vcore#branch

@@ -36,6 +36,9 @@ xcore clk ce wen a4 a3 a2 a1 a0 data data data data data data data data 0 0 0
 
 .tran 0.5n 2u
 
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
+.options klu
+
 .control
 set num_threads=1
 save vcore#branch

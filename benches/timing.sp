@@ -35,6 +35,9 @@ xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 
 .tran 50p 145n
 
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
+.options klu
+
 .control
 set num_threads=1
 save clk q7 q0 xcore.wl15 xcore.wl0 xcore.wl7 xcore.rd1 xcore.wr1 xcore.rd0 xcore.wr0

@@ -68,3 +68,7 @@ Calibration times only the eight bits of word 31, and the guard step must cover 
 With the first passing code just at the slowest bit of word 31, the guard step alone separates the strobe from that bit, which is 0.64 ns (3.0 sigma) at ss. The slowest of 256 bits sits about 2.9 sigma above the mean in a typical macro and the slowest of eight about 1.4 sigma, so a typical macro has 1.5 sigma to spare. In the worst 1% of macros the gap grows to about 3.8 sigma, which the step does not cover. At fs the step is 4.8 sigma and covers it. The step or the calibration word must change, and the mismatch bench that gates this is on the pending list.
 
 The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 fF, sized for the minimum N3 of the first cell. The cell's N3 is now 2 um wide and its gate takes 2.5 fF (a scratch ngspice run at tt), so the replica now carries sixteen such gates as one 16-finger nfet_01v8_lvt, which follows the process corner, plus 10 fF of wire. The ctrl bench's wordline load was stale in the same way and now uses the cell's N3. After both changes the timing bench gives margins of at least 0.347 ns (clamp), 0.405 ns (wordline off) and 0.778 ns (X reset after WE) over the five corners, and the longest cycle ends 12.81 ns after the clock edge at ss. The timing bench at ff, 1.98 V and 0 C gives 0.335 ns, 0.386 ns and 0.767 ns.
+
+## March logic not loaded
+
+The first five march runs printed `./cosim5127: Unable to open input file` and ran the core with no sequencer behind it. signoff links the compiled logic into each run folder and points d_cosim at that link, but the deck changed ngspice's directory to the project's root before the transient, so the link was looked for in the wrong place. The run at ss then hung in the Icarus shim with both threads waiting. The deck no longer changes directory. A run that cannot load its logic prints no `bits_ok`, so the march rows fail rather than pass.
