@@ -46,8 +46,12 @@ Findings of the first review
      - Every access and X reset is self-timed from the rising clock edge, and
        a read ends a fixed delay after STRB.
      - hammer bench (15 cells at 1, one 0 read 32 times, and the converse
-       column). The march variant with CLK held high for 10 us is not built
-       yet and is on the pending list.
+       column), and the held-clock bench: the core writes 0xFF to word 1
+       and 0x00 to the other 15 words of its half, reads word 1 with CLK
+       held high for 10.2 us, then reads all 16 words back (rows
+       clock_held_read1 and clock_held_readback). It read back 128 of 128
+       bits with Q held at the supply at tt, ss and ff (signoff sim,
+       schematic)
    * - R4
      - When N3 leaks no more than a driver, X rises at sf and 70 C and the
        pull-down of the low node collapses.

@@ -72,3 +72,18 @@ The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 
 ## March logic not loaded
 
 The first five march runs printed `./cosim5127: Unable to open input file` and ran the core with no sequencer behind it. signoff links the compiled logic into each run folder and points d_cosim at that link, but the deck changed ngspice's directory to the project's root before the transient, so the link was looked for in the wrong place. The run at ss then hung in the Icarus shim with both threads waiting. The deck no longer changes directory. A run that cannot load its logic prints no `bits_ok`, so the march rows fail rather than pass.
+
+## Held-clock bench read back the wrong words
+
+The first run of the held-clock bench (design review R3) at tt read back 104 of 128 bits. The cells themselves held their data through the 10 us high phase: every cell of column 1 sat within 0.3 V of its rail before, during and after it. The words that read wrong changed from run to run when only the length of the held phase or the saved nodes changed, and a run with the held phase cut to 28 ns still misread three words (22 bits). The cause was the time step, not the circuit. To cross 10 us in reasonable time the bench lets the step grow to 5 ns, and with ngspice's default truncation control (trtol = 7) the steps stayed at 0.4 to 0.5 ns across STRB, a pulse about 1 ns wide with 50 ps edges. STRB was then computed as a runt, or rang to 2.0 V, and the capture flops took or lost data at random. The timing bench, with steps of at most 50 ps, read a 1 and a 0 correctly at code 7 (a scratch copy of its tt run with CODE forced to 7).
+
+Scratch runs of the bench with the held phase cut to 28 ns, at tt (run folders outside the project, schematic):
+
+| Step control | Bits read back right | CPU (s) |
+|---|---|---|
+| steps up to 5 ns, trtol 7 | 106 of 128 | not timed |
+| steps up to 0.5 ns, trtol 7 | 120 of 128 (word 1 read as 0x00) | 523 |
+| steps up to 5 ns, Gear integration | 120 of 128 | 726 |
+| steps up to 5 ns, trtol 1 (kept) | 128 of 128 | 1031 |
+
+The bench now runs with trtol = 1, which keeps the steps small wherever a node moves quickly and still lets them grow while the clock is held. The march runs with the default trtol and steps of up to 0.5 ns; it has read every bit right at every corner, but its access time is interpolated between steps of that size, and its capture flops are resolved no better than in the second row above. Running the march at trtol = 1 would make it about twice as slow (next section), so it is left as it is and this limit is stated here.
