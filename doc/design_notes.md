@@ -87,3 +87,7 @@ Scratch runs of the bench with the held phase cut to 28 ns, at tt (run folders o
 | steps up to 5 ns, trtol 1 (kept) | 128 of 128 | 1031 |
 
 The bench now runs with trtol = 1, which keeps the steps small wherever a node moves quickly and still lets them grow while the clock is held. The march runs with the default trtol and steps of up to 0.5 ns; it has read every bit right at every corner, but its access time is interpolated between steps of that size, and its capture flops are resolved no better than in the second row above. Running the march at trtol = 1 would make it about twice as slow (next section), so it is left as it is and this limit is stated here.
+
+## Low nodes rise in standby at sf
+
+The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 rose to 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4: the earlier a row was written, the higher its low node at the end of the run, so the nodes were still rising when the run ended. The other corners gave at least 92.3 %. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground, so the standby state of the core must differ from that bench (the levels of WE, WEB, X or BLB with the clock stopped). The cause is not found yet and the row is on the pending list with these figures.
