@@ -36,8 +36,11 @@ xcore clk ce wen a4 a3 a2 a1 a0 data data data data data data data data 0 0 0
 
 .tran 0.5n 2u
 
-* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
-.options klu
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps.
+* trtol=1 keeps the truncation error control tight across the write cycles;
+* with the default of 7 the same deck at sf gave a smallest split of 69.2 %
+* in one run and 83.1 % in another (design notes, low nodes in standby).
+.options klu trtol=1
 
 .control
 set num_threads=1
