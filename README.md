@@ -41,9 +41,42 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. No layout has been drawn or extracted yet, and no figure below comes from the model. Each figure names the `signoff sim` bench and corner that produced it.
+All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. No layout has been drawn or extracted yet, and no figure below comes from the model. Each figure below names its bench and its worst corner.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). The standby, standby_split and held-clock rows come from the CI run on a clean clone of the same day, after those two benches got tighter step control (design notes); the held-clock bench at sf also ran by `signoff sim` earlier that day, and its sf run was stopped before it ended each time. Where a row runs at several corners, the worst figure is given with its corner. Source: schematic, for every row.
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| rw_typical | 512 bits at tt | 512, met | march |
+| rw_corners | 512 bits | 512 at every corner, met | march |
+| access | at most 8 ns | 6.04 ns at ss, met | march |
+| access_stretch | at most 5 ns (stretch) | 6.04 ns at ss, missed (pending) | march |
+| cal_cycles | at most 64 | 13 at ss, met (code 3 at tt, 4 at ss) | march |
+| cal_excess | 0 to 2 steps | 2 at sf, met | march |
+| hold_low | at most 10 % | 31.0 % at ss, 0 C, missed (pending) | retention, 40 samples |
+| hold_high | at least 90 % | 99.99998 % at ff, 70 C, met | retention, 40 samples |
+| self_refresh | at least 1 | 0.0073 at fs, 0 C, missed (pending) | leakage |
+| standby | at most 3 uA | 0.951 uA at ff, met | standby |
+| active | at most 300 uA | 209 uA at tt, met | power |
+| model_agree | at most 15 % | not built (pending) | |
+| logic_bench, logic_reset | 0 failures | 0, met | logic (Icarus) |
+| flow_setup, flow_hold, flow_violations | | not built (pending) | |
+| read_disturb (own) | 128 reads | 128 at every corner, met | disturb |
+| read_pump, idle_pump (own) | within 5 mV | 0 mV, met | disturb |
+| idle_low (own) | -30 % to 10 % | -19.8 % at ss, met | disturb |
+| hammer_read0, hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
+| clock_held_read1 (own) | at least 90 % | 100 % at tt, ss, ff, fs, met; sf see below | clockheld |
+| clock_held_readback (own) | 128 bits | 128 at tt, ss, ff, fs, met; sf see below | clockheld |
+| order_clamp (own) | at least 0.3 ns | 0.347 ns at ff, met | timing |
+| order_wordline (own) | at least 0.3 ns | 0.405 ns at ff, met | timing |
+| order_reset (own) | at least 0.3 ns | 0.775 ns at ff, met | timing |
+| order_next (own) | at least 0.3 ns | 7.46 ns at ss, met | ctrl |
+| cycle_end (own) | at most 19.7 ns | 12.81 ns at ss, met | timing |
+| core_read1 (own) | at least 90 % | 100 %, met | timing |
+| strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
+| standby_split (own) | at least 80 % | 103.3 % at ff, met | standby |
+
+CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run, far over the 20 minutes that the plan allows; the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, in the CI run). CI on a clean clone took CI_WALL on eight cores.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
