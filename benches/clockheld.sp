@@ -67,8 +67,12 @@ xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 * and the capture flops took runt clocks (design notes, held-clock bench).
 .tran 0.5n 10890n 0 5n
 
-* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
-.options klu trtol=1
+* SPARSE, not KLU: at sf (1.62 V, 70 C) the operating point under KLU
+* failed dynamic and true gmin stepping and source stepping and fell back
+* to a transient operating point that ran for over an hour; SPARSE found it
+* with dynamic gmin stepping in seconds. KLU would run the transient about
+* 1.6 times as fast (design notes, held-clock bench).
+.options trtol=1
 
 .control
 set num_threads=1

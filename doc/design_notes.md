@@ -88,6 +88,10 @@ Scratch runs of the bench with the held phase cut to 28 ns, at tt (run folders o
 
 The bench now runs with trtol = 1, which keeps the steps small wherever a node moves quickly and still lets them grow while the clock is held. The march runs with the default trtol and steps of up to 0.5 ns; it has read every bit right at every corner, but its access time is interpolated between steps of that size, and its capture flops are resolved no better than in the second row above. Running the march at trtol = 1 would make it about twice as slow (next section), so it is left as it is and this limit is stated here.
 
+## Held-clock bench stuck on its operating point at sf
+
+In the CI run on a clean clone of 2026-12-25 the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit; the march and standby benches, which use KLU, found theirs at sf. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets.
+
 ## Low nodes rise in standby at sf
 
 The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI run on a clean clone of 2026-12-25 its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
