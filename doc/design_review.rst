@@ -50,9 +50,9 @@ Findings of the first review
        and 0x00 to the other 15 words of its half, reads word 1 with CLK
        held high for 10.2 us, then reads all 16 words back (rows
        clock_held_read1 and clock_held_readback). It read back 128 of 128
-       bits with Q held at the supply at tt, ss, ff and fs (signoff sim and
-       the CI run, schematic); at sf the run is much slower, because its
-       operating point needs the transient fallback
+       bits with Q held at the supply at every corner (final CI run on a
+       clean clone, 2026-12-25, schematic); at sf its operating point needs
+       the SPARSE solver (design notes)
    * - R4
      - When N3 leaks no more than a driver, X rises at sf and 70 C and the
        pull-down of the low node collapses.

@@ -43,7 +43,7 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. No layout has been drawn or extracted yet, and no figure below comes from the model. Each figure below names its bench and its worst corner.
 
-Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). The standby, standby_split and held-clock rows come from the CI run on a clean clone of the same day, after those two benches got tighter step control (design notes); the held-clock bench at sf also ran by `signoff sim` earlier that day, and its sf run was stopped before it ended each time. Where a row runs at several corners, the worst figure is given with its corner. Source: schematic, for every row.
+Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). The standby, standby_split and held-clock rows come from the final CI run on a clean clone of the same day (commit c4ffb89), after those two benches got tighter step control and the held-clock bench moved to the SPARSE solver (design notes); every other figure of that CI run matched the sign-off run. Where a row runs at several corners, the worst figure is given with its corner. Source: schematic, for every row.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -65,8 +65,8 @@ Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners 
 | read_pump, idle_pump (own) | within 5 mV | 0 mV, met | disturb |
 | idle_low (own) | -30 % to 10 % | -19.8 % at ss, met | disturb |
 | hammer_read0, hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
-| clock_held_read1 (own) | at least 90 % | 100 % at tt, ss, ff, fs, met; sf see below | clockheld |
-| clock_held_readback (own) | 128 bits | 128 at tt, ss, ff, fs, met; sf see below | clockheld |
+| clock_held_read1 (own) | at least 90 % | 100 % at every corner, met | clockheld |
+| clock_held_readback (own) | 128 bits | 128 at every corner, met | clockheld |
 | order_clamp (own) | at least 0.3 ns | 0.347 ns at ff, met | timing |
 | order_wordline (own) | at least 0.3 ns | 0.405 ns at ff, met | timing |
 | order_reset (own) | at least 0.3 ns | 0.775 ns at ff, met | timing |
@@ -76,7 +76,7 @@ Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners 
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
 | standby_split (own) | at least 80 % | 103.3 % at ff, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run, far over the 20 minutes that the plan allows; the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, in the CI run). CI on a clean clone took CI_WALL on eight cores.
+CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in a CI run on a clean clone (sampled every 10 s), and 85 minutes of wall time in the final CI run, far over the 20 minutes that the plan allows; the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 

@@ -90,7 +90,7 @@ The bench now runs with trtol = 1, which keeps the steps small wherever a node m
 
 ## Held-clock bench stuck on its operating point at sf
 
-In the CI run on a clean clone of 2026-12-25 the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit; the march and standby benches, which use KLU, found theirs at sf. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets.
+In the CI run on a clean clone of 2026-12-25 the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit; the march and standby benches, which use KLU, found theirs at sf. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets. With SPARSE, `signoff sim` at sf read back 128 of 128 bits, and the final CI run on a clean clone of 2026-12-25 (commit c4ffb89) read back 128 of 128 at every corner, each corner taking 19 to 21 minutes of wall time.
 
 ## Low nodes rise in standby at sf
 
