@@ -90,11 +90,11 @@ The bench now runs with trtol = 1, which keeps the steps small wherever a node m
 
 ## Held-clock bench stuck on its operating point at sf
 
-In the CI run on a clean clone of 2026-12-25 the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit; the march and standby benches, which use KLU, found theirs at sf. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets. With SPARSE, `signoff sim` at sf read back 128 of 128 bits, and the final CI run on a clean clone of 2026-12-25 (commit c4ffb89) read back 128 of 128 at every corner, each corner taking 19 to 21 minutes of wall time.
+In the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, cut off by a restart of the machine before its end) the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit. In the final CI run (commit c4ffb89) the march and standby benches, which use KLU, found theirs at sf by dynamic gmin stepping; the standby bench had needed the transient fallback at sf in the sign-off run (next section), so KLU's operating point at sf is fragile in those benches too, and only the held-clock bench has been moved off KLU. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets. With SPARSE, `signoff sim` at sf read back 128 of 128 bits, and the final CI run on a clean clone of 2026-12-25 (commit c4ffb89) read back 128 of 128 at every corner, each corner taking 19 to 21 minutes of wall time.
 
 ## Low nodes rise in standby at sf
 
-The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI run on a clean clone of 2026-12-25 its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
+The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI runs on a clean clone of commits 2ecd9f6 and c4ffb89 (2026-12-25) its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
 
 ## The march does not fit 20 minutes on one thread
 
@@ -105,6 +105,6 @@ The plan asks for the whole-core march to run within 20 minutes of CPU at one co
 | set-up and operating point only (1 ns) | 176 |
 | set-up and 20 cycles (405 ns) | 392 |
 
-So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
+So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
 
 The whole pattern is kept, as the plan requires of a march that cannot fit: calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
