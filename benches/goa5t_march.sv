@@ -19,13 +19,9 @@ module goa5t_march (
     output logic       FINISH
 );
 
-    // fixed cycle plan: a request driven after edge k is performed at k+1
-    localparam int RESET_CYCLES  = 2;
-    localparam int CAL_WINDOW    = 64;
-    localparam int PATTERN_START = 70;
-    localparam int READBACK      = PATTERN_START + 32;
-    localparam int MARK1_EDGE    = READBACK + 1 + 1;
-    localparam int MARK2_EDGE    = READBACK + 3 + 1;
+    // a request driven after edge k is performed at k+1 and judged at k+2
+    localparam int RESET_CYCLES = 2;
+    localparam int CAL_WINDOW   = 64;
 
     int         edge_count;
     int         bits_ok;
@@ -35,11 +31,15 @@ module goa5t_march (
     int         c31;
     int         c_all;
     int         cal_excess_steps;
-    logic       round_pass;
+    int         mark1_edge;
+    int         mark2_edge;
+    logic [7:0] code_failed;
+    int         sweep_code;
     logic       count_bits;
 
     logic       pending_read;
     logic       pending_count;
+    int         pending_code;
     logic [7:0] pending_expect;
 
     function automatic logic [7:0] checker_word(input int word);
@@ -49,8 +49,8 @@ module goa5t_march (
     // judge each read at the second edge after its request
     always @(posedge CLK) begin
         if (pending_read) begin
-            if (Q !== pending_expect)
-                round_pass = 1'b0;
+            if (pending_code >= 0 && Q !== pending_expect)
+                code_failed[pending_code] = 1'b1;
             if (pending_count)
                 for (int b = 0; b < 8; b++)
                     if (Q[b] === pending_expect[b])
@@ -58,6 +58,7 @@ module goa5t_march (
         end
         pending_read   = CE && !WEN;
         pending_count  = count_bits;
+        pending_code   = sweep_code;
         pending_expect = D;
     end
 
@@ -65,8 +66,8 @@ module goa5t_march (
     task automatic tick();
         @(posedge CLK);
         edge_count++;
-        MARK1 <= (edge_count == MARK1_EDGE);
-        MARK2 <= (edge_count == MARK2_EDGE);
+        MARK1 <= (edge_count == mark1_edge);
+        MARK2 <= (edge_count == mark2_edge);
     endtask
 
     // drive one request for the next cycle (a read carries its expected data on D)
@@ -84,25 +85,43 @@ module goa5t_march (
         repeat (cycles) request(1'b0, 1'b0, 0, 8'h00, 1'b0);
     endtask
 
+    // Place a mark on the edge that performs the read of the given word
+    // when the checkerboard is read back.
     task automatic write_read_all(input logic invert);
         for (int w = 0; w < 32; w++)
             request(1'b1, 1'b1, w, invert ? ~checker_word(w) : checker_word(w), 1'b0);
-        for (int w = 0; w < 32; w++)
+        for (int w = 0; w < 32; w++) begin
+            if (!invert && w == 1)
+                mark1_edge = edge_count + 2;
+            if (!invert && w == 3)
+                mark2_edge = edge_count + 2;
             request(1'b1, 1'b0, w, invert ? ~checker_word(w) : checker_word(w), 1'b1);
+        end
     endtask
 
-    // set the override code in an idle cycle, clear of any read
-    task automatic force_code(input int code);
-        idle(1);
+    // Switch the override code with a read request that follows a write.
+    // The new code reaches the delay line while the access before the read
+    // is performed, so that access must not be a read.
+    task automatic read_at_code(input int code, input int word);
+        request(1'b1, 1'b0, word, 8'h00, 1'b0);
         TEST_CODE_EN <= 1'b1;
         TEST_CODE    <= code[2:0];
-        round_pass    = 1'b1;
+        sweep_code   <= code;
+    endtask
+
+    // wait until the last read has been judged
+    task automatic settle();
+        idle(2);
+        #1;
     endtask
 
     initial begin
         edge_count   = 0;
         bits_ok      = 0;
-        round_pass   = 1'b1;
+        mark1_edge   = -1;
+        mark2_edge   = -1;
+        code_failed  = 8'h00;
+        sweep_code   = -1;
         pending_read = 1'b0;
         RST_N       <= #1 1'b0;
         CE           = 1'b0;
@@ -133,46 +152,43 @@ module goa5t_march (
         $display("march: calibration took %0d cycles, code %0d, error %0d",
                  cal_cycles, cal_code, cal_err);
 
-        // pad to the fixed start of the pattern
-        while (edge_count < PATTERN_START - 1)
-            tick();
-
         // checkerboard and its inverse at the calibrated code
         $display("march: checkerboard from cycle %0d", edge_count + 1);
         write_read_all(1'b0);
         $display("march: inverse checkerboard from cycle %0d", edge_count + 1);
         write_read_all(1'b1);
-        idle(3);
-        $display("march: %0d of 512 bits read correctly", bits_ok);
 
-        // word 31 at every code
-        c31 = 8;
+        // word 31 at every code, written before each read as in calibration
+        $display("march: word 31 sweep from cycle %0d", edge_count + 1);
+        code_failed = 8'h00;
         for (int c = 0; c < 8; c++) begin
-            force_code(c);
             request(1'b1, 1'b1, 31, 8'h00, 1'b0);
-            request(1'b1, 1'b0, 31, 8'h00, 1'b0);
-            idle(3);
-            if (round_pass && c31 == 8)
-                c31 = c;
+            read_at_code(c, 31);
         end
+        settle();
+        $display("march: %0d of 512 bits read correctly", bits_ok);
+        c31 = 8;
+        for (int c = 7; c >= 0; c--)
+            if (!code_failed[c])
+                c31 = c;
         $display("march: word 31 first passes at code %0d", c31);
 
-        // every word from that code upward
+        // every word from that code upward, rewritten for each code
         c_all = 8;
         for (int c = c31; c < 8; c++) begin
-            force_code(c);
+            code_failed[c] = 1'b0;
             for (int w = 0; w < 32; w++)
                 request(1'b1, 1'b1, w, 8'h00, 1'b0);
-            for (int w = 0; w < 32; w++)
+            read_at_code(c, 0);
+            for (int w = 1; w < 32; w++)
                 request(1'b1, 1'b0, w, 8'h00, 1'b0);
-            idle(3);
-            $display("march: every word at code %0d: %s", c, round_pass ? "pass" : "fail");
-            if (round_pass) begin
+            settle();
+            $display("march: every word at code %0d: %s", c, code_failed[c] ? "fail" : "pass");
+            if (!code_failed[c]) begin
                 c_all = c;
                 break;
             end
         end
-        idle(1);
         TEST_CODE_EN <= 1'b0;
 
         // 99 fails the row: no code read every word correctly

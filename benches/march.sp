@@ -2,6 +2,15 @@ goa5t march with start-up calibration
 .include $ROOT/spice/goa5t_core.spice
 .csparam vdd_level={vdd}
 
+* Every cell starts at 0. Column-mates holding 0 lift BLB through their
+* off N3 while word 31 is read, so this content lets word 31 pass at its
+* earliest code and is the hardest start for the calibration.
+.include $ROOT/benches/core_ic_zero.inc
+
+* maximum time step, 50 ps for the convergence check
+.param maxstep=2n
+.csparam maxstep={maxstep}
+
 * supply and clock
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
@@ -59,19 +68,20 @@ xload1 q1 0 0 vdd vdd qb1 sky130_fd_sc_hd__inv_1
 xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
-* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time steps
-.options klu
+* KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time
+* steps. Bypass skips the idle cells' evaluation.
+.options klu bypass=1
 
 .control
 set num_threads=1
-save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0
+save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0 ce wen xcore.strb
 let half = 0.5*vdd_level
 
 * Stop once the sequencer has printed its counts. The longest sweep is
-* about 790 cycles, so 16.5 us is never the end of a complete run.
+* about 750 cycles, so 16.5 us is never the end of a complete run.
 stop when v(finish) > 0.9
 echo "march: whole core, calibration, checkerboard and sweep"
-tran 0.5n 16.5u
+tran 0.5n 16.5u 0 $&maxstep
 rusage totcputime
 
 * read access of word 1 (every Q rises) and word 3 (every Q falls)
