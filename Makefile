@@ -6,7 +6,7 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test measure-test clean
 
 all: netlist
 
@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist logic-test
+test: netlist logic-test measure-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \
@@ -29,6 +29,10 @@ test: netlist logic-test
 	echo "test: open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Tests of the benches' own measurements
+measure-test:
+	tclsh tests/test_strobe_peak.tcl
 
 clean:
 	rm -rf build

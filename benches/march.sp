@@ -99,5 +99,13 @@ foreach bit 7 6 5 4 3 2 1 0
   let t_access_ns = (q_fall - edge_fall)*1e9
   echo "t_access_ns = $&t_access_ns"
 end
+
+* smallest STRB peak over every read
+let strobe_in = v(xcore.strb)
+let strobe_ce = v(ce)
+let strobe_wen = v(wen)
+let strobe_first_edge = 5e-9
+let strobe_period = 20e-9
+source $ROOT/benches/strobe_peak.ctl
 .endc
 .end

@@ -1,6 +1,7 @@
 goa5t core timing of the hard orderings
 .include $ROOT/spice/goa5t_core.spice
 .csparam vdd_level={vdd}
+.include $ROOT/benches/core_ic_zero.inc
 
 * supply and clock
 vsupply vdd 0 {vdd}
