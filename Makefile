@@ -38,3 +38,4 @@ clean:
 	rm -rf build
 
 include mk/logic.mk
+include mk/records.mk

@@ -26,5 +26,8 @@ set here [file dirname [file normalize [info script]]]
 # every bit 0
 write_content [file join $here core_ic_zero.inc] "Every cell of the core holds 0" {0}
 
+# word 1 holds 0xFF and every other word 0x00
+write_content [file join $here core_ic_word1.inc] "Word 1 holds 0xFF, every other word 0x00" {$row == 0 && $half == 1}
+
 # word 2r + h holds 0xFF when r + h is odd
 write_content [file join $here core_ic_checker.inc] "Core holds the checkerboard" {($row + $half) % 2}

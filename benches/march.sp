@@ -7,13 +7,15 @@ goa5t march with start-up calibration
 * earliest code and is the hardest start for the calibration.
 .include $ROOT/benches/core_ic_zero.inc
 
-* maximum time step, 50 ps for the convergence check
-.param maxstep=2n
+* maximum time step (50 ps for the convergence check) and clock period
+.param maxstep=2n period=20n
 .csparam maxstep={maxstep}
+.csparam period={period}
+.csparam tstop={825*period}
 
 * supply and clock
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
+vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n {period/2-0.1n} {period})
 xclockbuffer clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
 * sequencer and calibration logic in Icarus
@@ -78,10 +80,10 @@ save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0 ce wen xcore.strb
 let half = 0.5*vdd_level
 
 * Stop once the sequencer has printed its counts. The longest sweep is
-* about 750 cycles, so 16.5 us is never the end of a complete run.
+* about 750 cycles, so 825 cycles are never the end of a complete run.
 stop when v(finish) > 0.9
 echo "march: whole core, calibration, checkerboard and sweep"
-tran 0.5n 16.5u 0 $&maxstep
+tran 0.5n $&tstop 0 $&maxstep
 rusage totcputime
 
 * read access of word 1 (every Q rises) and word 3 (every Q falls)
@@ -105,7 +107,7 @@ let strobe_in = v(xcore.strb)
 let strobe_ce = v(ce)
 let strobe_wen = v(wen)
 let strobe_first_edge = 5e-9
-let strobe_period = 20e-9
+let strobe_period = period
 source $ROOT/benches/strobe_peak.ctl
 .endc
 .end

@@ -20,6 +20,10 @@ xdec RA4 RA3 RA2 RA1 ALL WLEN
 * strobe delay line
 xdly DSTART CODE2 CODE1 CODE0 DEN STRB VDD VSS goa5t_delayline
 
+* estimated periphery wires
+xperiwire RD1 RD0 WR1 WR0 PCH_B1 PCH_B0 SEL STRB DSTART DEN
++ DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 VSS goa5t_periwire
+
 * columns, half 0
 xcol0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + DIN0 WR0 RD0 PCH_B0 BL0 BLB0 WE0 WEB0 VDD VSS goa5t_column
