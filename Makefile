@@ -1,7 +1,8 @@
 # goa5t build
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+XSCHEM_HOME := build/xschem/home
+XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
              --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
@@ -13,7 +14,7 @@ all: netlist
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.tcl
-	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	@mkdir -p build/xschem/raw $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem/raw $<
 	tclsh scripts/top_subckt.tcl build/xschem/raw/$*.spice $@
 
