@@ -7,7 +7,7 @@ XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMR
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test clean
+.PHONY: all netlist generated-check test clean
 
 all: netlist
 
@@ -18,10 +18,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 	$(XSCHEM) -o build/xschem/raw $<
 	tclsh scripts/top_subckt.tcl build/xschem/raw/$*.spice $@
 
+# Regenerate the generated schematics and compare them with the committed ones
+generated-check:
+	tclsh tests/check_generated.tcl
+
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist logic-test
+test: netlist generated-check logic-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=X1"
+generator="xschem/gen_decoder.tcl, edit the script, not this file"
 }
 V {}
 S {}

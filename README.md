@@ -113,11 +113,11 @@ CI (`.ci/run`) installs its packages and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf blocks as schematics and symbols |
+| xschem/ | Leaf blocks as schematics and symbols, and the generators of the regular ones (gen_*.tcl) |
 | spice/ | goa5t_core, hand-written above the netlisted blocks |
 | rtl/ | goa5t_cal |
 | benches/ | ngspice decks and the march sequencer run through d_cosim |
-| scripts/ | Netlist post-processing and the generators of the regular schematics |
+| scripts/ | Netlist post-processing |
 | signoff/ | Configuration, locked limits copy and the pending list |
 | tests/ | Logic tests and their cases |
 | doc/ | Design notes and the design review table |
