@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of goa5t was reviewed before design work started, by reading and
-hand calculation only. The table below keeps each fault that was found, how
-serious it is, what the design does about it and which bench or run covers
-it. A second reading of the plan gave the cases D1 to D6 further down. The
-figures quoted come from `signoff sim` runs of the bench that each row
-names, on the schematic netlists. The design notes give the command lines.
+The architecture of goa5t was reviewed before design work started, by
+reading and hand calculation only. The table below keeps each fault that was
+found, how serious it is, what the design does about it and which bench or
+run covers it. A second reading of the architecture gave the cases D1 to D6
+further down. The figures quoted come from `signoff sim` runs of the bench
+that each row names, on the schematic netlists. The design notes give the
+command lines.
 
 Findings of the first review
 ----------------------------

@@ -76,7 +76,7 @@ Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners 
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
 | standby_split (own) | at least 80 % | 103.3 % at ff, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run on a clean clone of commit 2ecd9f6 (sampled every 10 s; that run was cut off by a restart of the machine before its end), and 85 minutes of wall time in the final CI run of commit c4ffb89, far over the 20 minutes that the plan allows; the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, CI run of commit 2ecd9f6), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
+CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run on a clean clone of commit 2ecd9f6 (sampled every 10 s; that run was cut off by a restart of the machine before its end), and 85 minutes of wall time in the final CI run of commit c4ffb89, far over the 20 minutes of one thread that the design review sets for the march (finding R9); the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, CI run of commit 2ecd9f6), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 

@@ -59,7 +59,7 @@ The read path slows 2 to 4.8 times, because the follower ceiling of BLB falls wi
 
 ## Wordline off too close to the end of RD or WR at fast corners
 
-The timing bench at all five corners (`signoff sim signoff/goa5t.toml timing --corner sf,fs,ff,tt`, schematic) gave a wordline-off margin of 0.254 ns at ff and 0.282 ns at fs, against the 0.3 ns that the plan requires for every hard ordering. The margin came from one clkdlybuf4s25_1 after the wordline replica in goa5t_ctrl, whose delay shrinks with the fast NMOS and the high supply. It is now a clkdlybuf4s50_1, which adds a little under 0.2 ns to the end of every access.
+The timing bench at all five corners (`signoff sim signoff/goa5t.toml timing --corner sf,fs,ff,tt`, schematic) gave a wordline-off margin of 0.254 ns at ff and 0.282 ns at fs, against the 0.3 ns that every hard ordering of the cycle must keep (design review, finding R7). The margin came from one clkdlybuf4s25_1 after the wordline replica in goa5t_ctrl, whose delay shrinks with the fast NMOS and the high supply. It is now a clkdlybuf4s50_1, which adds a little under 0.2 ns to the end of every access.
 
 ## One guard step against mismatch at ss
 
@@ -98,7 +98,7 @@ The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between t
 
 ## The march does not fit 20 minutes on one thread
 
-The plan asks for the whole-core march to run within 20 minutes of CPU at one corner on one thread (design review R9). It does not. The CPU time was measured first on a short run: the march deck that `signoff run` generated at tt was copied to a scratch folder, its transient cut to 405 ns (20 cycles) and to 1 ns (reading the netlist and finding the operating point only), and each run timed with `/usr/bin/time` (ngspice 45, KLU, one thread, schematic, 2026-12-25, with the sign-off run using the other cores):
+The design review asks for the whole-core march to run within 20 minutes of CPU at one corner on one thread (finding R9). It does not. The CPU time was measured first on a short run: the march deck that `signoff run` generated at tt was copied to a scratch folder, its transient cut to 405 ns (20 cycles) and to 1 ns (reading the netlist and finding the operating point only), and each run timed with `/usr/bin/time` (ngspice 45, KLU, one thread, schematic, 2026-12-25, with the sign-off run using the other cores):
 
 | Run | User CPU (s) |
 |---|---|
@@ -107,4 +107,4 @@ The plan asks for the whole-core march to run within 20 minutes of CPU at one co
 
 So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
 
-The whole pattern is kept, as the plan requires of a march that cannot fit: calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
+The whole pattern is kept, as the design review's fix for a march that cannot fit requires (finding R9): calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
