@@ -7,7 +7,7 @@ XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMR
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist generated-check test clean
+.PHONY: all netlist generated-check measure-test test clean
 
 all: netlist
 
@@ -22,10 +22,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 generated-check:
 	tclsh tests/check_generated.tcl
 
+# Run the known-answer tests of the decks' own measurements
+measure-test:
+	tclsh tests/run_measure.tcl
+
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist generated-check logic-test
+test: netlist generated-check logic-test measure-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \
