@@ -36,15 +36,8 @@ cwire strb 0 20f
 .option gmin=1e-15
 .tran 50p 400n
 
-* delay per code, START rising to STRB rising
-.meas tran t0 trig v(start) val={vdd/2} rise=1 targ v(strb) val={vdd/2} rise=1
-.meas tran t1 trig v(start) val={vdd/2} rise=2 targ v(strb) val={vdd/2} rise=2
-.meas tran t2 trig v(start) val={vdd/2} rise=3 targ v(strb) val={vdd/2} rise=3
-.meas tran t3 trig v(start) val={vdd/2} rise=4 targ v(strb) val={vdd/2} rise=4
-.meas tran t4 trig v(start) val={vdd/2} rise=5 targ v(strb) val={vdd/2} rise=5
-.meas tran t5 trig v(start) val={vdd/2} rise=6 targ v(strb) val={vdd/2} rise=6
-.meas tran t6 trig v(start) val={vdd/2} rise=7 targ v(strb) val={vdd/2} rise=7
-.meas tran t7 trig v(start) val={vdd/2} rise=8 targ v(strb) val={vdd/2} rise=8
+* delay per code and the smallest step
+.include delay_steps.inc
 .meas tran tr7 trig v(start) val={vdd/2} fall=8 targ v(strb) val={vdd/2} fall=8
 .meas tran i_line avg i(vline) from=300n to=400n
 
@@ -56,7 +49,6 @@ cwire strb 0 20f
 .meas tran delay_ns_c5 param='t5*1e9'
 .meas tran delay_ns_c6 param='t6*1e9'
 .meas tran delay_ns_c7 param='t7*1e9'
-.meas tran step_min_ns param='1e9*min(min(min(t1-t0,t2-t1),min(t3-t2,t4-t3)),min(min(t5-t4,t6-t5),t7-t6))'
 .meas tran reset_ns_c7 param='tr7*1e9'
 .meas tran i_off_na param='-i_line*1e9'
 
