@@ -7,7 +7,7 @@ XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMR
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist generated-check measure-test test clean
+.PHONY: all netlist generated-check measure-test runner-test test clean
 
 all: netlist
 
@@ -26,10 +26,14 @@ generated-check:
 measure-test:
 	tclsh tests/run_measure.tcl
 
+# Check that the test runners count a must-fail case refused for another reason as a failure
+runner-test: logic
+	tclsh tests/check_runners.tcl
+
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist generated-check logic-test measure-test
+test: netlist generated-check logic-test measure-test runner-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \

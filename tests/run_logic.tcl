@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set march_vvp [file join $root build logic tb_march.vvp]
 set reset_vvp [file join $root build logic tb_reset.vvp]
+set case_folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root tests cases]}]
 set failures 0
 
 foreach vvp [list $march_vvp $reset_vvp] {
@@ -27,7 +28,7 @@ proc figures {text} {
 
 # read one case file; an unknown or incomplete line is an error
 proc read_case {path} {
-    set case [dict create args {} expect {} must_fail 0]
+    set case [dict create bench march args {} expect {}]
     set file [open $path r]
     set lines [split [read $file] \n]
     close $file
@@ -37,7 +38,8 @@ proc read_case {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             args      { dict set case args [lrange $words 1 end] }
-            must_fail { dict set case must_fail 1 }
+            bench     { dict set case bench [lindex $words 1] }
+            must_fail { }
             expect {
                 if {[llength $words] != 3 || ![string is integer -strict [lindex $words 2]]} {
                     error "bad expectation: $line"
@@ -54,8 +56,13 @@ proc read_case {path} {
 }
 
 # run one case and compare every expectation
-proc check_case {path vvp} {
+proc check_case {path} {
+    global root
     set case [read_case $path]
+    set vvp [file join $root build logic tb_[dict get $case bench].vvp]
+    if {![file exists $vvp]} {
+        error "simulation did not run, no [file tail $vvp]"
+    }
     if {[catch {exec vvp -n $vvp {*}[dict get $case args] 2>@1} output]} {
         error "simulation failed: $output"
     }
@@ -73,18 +80,40 @@ proc check_case {path vvp} {
     }
 }
 
-# march cases
-foreach path [lsort [glob -directory [file join $root tests cases] *.case]] {
+# the reason that a must-fail case must be refused for, read apart from the
+# case so that a garbled case still has one
+proc must_fail_reason {path} {
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^[ \t]*must_fail[ \t]+(\S.*?)[ \t]*$} $text -> reason]} {
+        return $reason
+    }
+    if {[regexp -line {^[ \t]*must_fail[ \t]*$} $text]} {
+        return "(no reason given)"
+    }
+    return ""
+}
+
+# Run every case. A must-fail case counts only when its error matches the
+# reason, so a simulation that never ran is not taken for the expected fault.
+foreach path [lsort [glob -directory $case_folder *.case]] {
     set name [file rootname [file tail $path]]
-    set must_fail [expr {![catch {open $path r} probe] && [regexp -line {^\s*must_fail\s*$} [read $probe]]}]
-    catch {close $probe}
-    set failed [catch {check_case $path $march_vvp} message]
-    if {$must_fail} {
-        if {$failed} {
-            puts "run_logic: $name refused as it must be ($message)"
-        } else {
+    puts "run_logic: running $name"
+    set reason [must_fail_reason $path]
+    set failed [catch {check_case $path} message]
+    if {$reason eq "(no reason given)"} {
+        puts "run_logic: $name FAILED, must_fail gives no reason"
+        incr failures
+    } elseif {$reason ne ""} {
+        if {!$failed} {
             puts "run_logic: $name FAILED, a broken case was accepted"
             incr failures
+        } elseif {[catch {regexp -- $reason $message} matched] || !$matched} {
+            puts "run_logic: $name FAILED, refused for another reason than \"$reason\": $message"
+            incr failures
+        } else {
+            puts "run_logic: $name refused as it must be ($message)"
         }
     } elseif {$failed} {
         puts "run_logic: $name FAILED: $message"

@@ -2,6 +2,7 @@
 # Measurement test runner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set case_folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root tests cases]}]
 set tolerance 1e-4
 set failures 0
 
@@ -69,7 +70,7 @@ proc check_case {path case} {
 }
 
 # run every case deck; a must-fail case counts only when each of its reasons is found
-foreach path [lsort [glob -directory [file join $root tests cases] *.sp]] {
+foreach path [lsort [glob -directory $case_folder *.sp]] {
     set name [file rootname [file tail $path]]
     if {[catch {read_case $path} case]} {
         puts "run_measure: $name FAILED: $case"

@@ -34,7 +34,8 @@ module tb_reset;
     endtask
 
     initial begin
-        #1 rst_n = 1'b0;
+        // +no_reset leaves RST_N unknown until its release, a case that must fail
+        #1 if (!$test$plusargs("no_reset")) rst_n = 1'b0;
         #4 check("in reset before any clock");
         repeat (2) begin
             #10 clk = 1'b1;
