@@ -84,13 +84,14 @@ let half = 0.5*vdd_level
 * word 1 just after its read and at the end of the held phase, each bit
 * as a share of the supply; the lowest bit is printed
 let held_read1_pct = 100
+set pick_sense = -1
+set pick_worst = held_read1_pct
 foreach tsample 344n 10554n
   foreach bit 7 6 5 4 3 2 1 0
     meas tran qv find v(q$bit) at=$tsample
-    let share = qv/vdd_level*100
-    if share < held_read1_pct
-      let held_read1_pct = share
-    end
+    let pick = qv/vdd_level*100
+    .include worst.ctl
+    unlet qv
   end
 end
 echo "held_read1_pct = $&held_read1_pct"

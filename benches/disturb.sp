@@ -75,25 +75,28 @@ let q_late_creep_mv = 1000 * (q_last - q_late)
 * Track the low nodes of the idle rows over the last 16 reads
 let idle_end_max = -vdd
 let idle_creep_max = -vdd
+set pick_sense = 1
 foreach cell 2 4 6 8 10 12 14
   meas tran low_late find v(xcol.xc{$cell}.qb) at=2259.5n
   meas tran low_last find v(xcol.xc{$cell}.qb) at=2579.5n
-  if low_last > idle_end_max
-    let idle_end_max = low_last
-  end
-  if low_last - low_late > idle_creep_max
-    let idle_creep_max = low_last - low_late
-  end
+  let pick = low_last
+  set pick_worst = idle_end_max
+  .include worst.ctl
+  let pick = low_last - low_late
+  set pick_worst = idle_creep_max
+  .include worst.ctl
+  unlet low_late low_last
 end
 foreach cell 1 3 5 7 9 11 13 15
   meas tran low_late find v(xcol.xc{$cell}.q) at=2259.5n
   meas tran low_last find v(xcol.xc{$cell}.q) at=2579.5n
-  if low_last > idle_end_max
-    let idle_end_max = low_last
-  end
-  if low_last - low_late > idle_creep_max
-    let idle_creep_max = low_last - low_late
-  end
+  let pick = low_last
+  set pick_worst = idle_end_max
+  .include worst.ctl
+  let pick = low_last - low_late
+  set pick_worst = idle_creep_max
+  .include worst.ctl
+  unlet low_late low_last
 end
 let idle_end_pct = 100 * idle_end_max / vdd
 let idle_late_creep_mv = 1000 * idle_creep_max

@@ -103,130 +103,21 @@ while n < 32
 end
 
 * Highest low node of any cell in column zero
+set pick_sense = 1
+set pick_worst = low_max
 let low_max = vecmax(v(xcol.xc0.q))
-let peak = vecmax(v(xcol.xc1.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc2.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc3.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc4.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc5.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc6.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc7.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc8.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc9.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc10.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc11.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc12.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc13.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc14.qb))
-if peak > low_max
-  let low_max = peak
-end
-let peak = vecmax(v(xcol.xc15.qb))
-if peak > low_max
-  let low_max = peak
+foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let pick = vecmax(v(xcol.xc{$cell}.qb))
+  .include worst.ctl
 end
 let low_max_pct = 100 * low_max / vdd
 
 * The same in column one
+set pick_worst = low1_max
 let low1_max = vecmax(v(xcolone.xc0.qb))
-let peak = vecmax(v(xcolone.xc1.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc2.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc3.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc4.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc5.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc6.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc7.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc8.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc9.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc10.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc11.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc12.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc13.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc14.q))
-if peak > low1_max
-  let low1_max = peak
-end
-let peak = vecmax(v(xcolone.xc15.q))
-if peak > low1_max
-  let low1_max = peak
+foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let pick = vecmax(v(xcolone.xc{$cell}.q))
+  .include worst.ctl
 end
 let low1_max_pct = 100 * low1_max / vdd
 print low_max_pct reads_ok low1_max_pct reads1_ok

@@ -75,6 +75,6 @@ tran 0.5n 16.5u
 rusage totcputime
 
 * read access of word 1 and word 3
-.include $ROOT/benches/march_access.ctl
+.include march_access.ctl
 .endc
 .end
