@@ -101,11 +101,22 @@ Run the main job, the march at the typical corner (netlists and logic are built 
 make netlist logic && signoff sim signoff/goa5t.toml march --corner tt
 ```
 
-Run the tests, which build everything from source, run the logic tests and `signoff run` on every configuration in signoff/, then print the pending list:
+Run the tests, which build everything from source, run the project's own tests and `signoff run` on every configuration in signoff/, then print the pending list:
 
 ```
 make test
 ```
+
+The project's own tests take a few seconds and can be run alone:
+
+| Target | Checks |
+|---|---|
+| generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
+| logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp |
+| runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
+
+A case that must fail names the reason it must be refused for (`must_fail REASON`, a regular expression that the runner's message must match), so a simulation that never ran or a garbled deck is never taken for the expected fault.
 
 CI (`.ci/run`) installs its packages and calls `make test`.
 

@@ -108,3 +108,7 @@ The design review asks for the whole-core march to run within 20 minutes of CPU 
 So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
 
 The whole pattern is kept, as the design review's fix for a march that cannot fit requires (finding R9): calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
+
+## Worst-of picks fed by a failed measure
+
+The idle-row picks of the disturb bench, the low-node picks of the hammer bench and the held-read pick of the held-clock bench each folded a fresh `meas` or `let` result into a running maximum or minimum. In ngspice a failed `meas` or `let` leaves the vector with its old value, so a missing node or a time outside the run would have repeated the previous cell's figure and still printed a plausible worst. signoff voids such a run when the failed name is used again, but the project's own checks did not. The picks now go through one control script, benches/worst.ctl, which drops its input and its result before each fold, so a missing value leaves the worst undefined and its figure unprinted. The decks drop their measured values after each fold for the same reason. The march access measurement (benches/march_access.ctl) and the delay steps (benches/delay_steps.inc) moved into their own files, so the tests in tests/cases/ run the very same lines. Note that ngspice's `a > b ? a : b` does not give the larger value, and that `c` and `e` are predefined constants, so neither is used in the picks.
