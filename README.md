@@ -87,13 +87,15 @@ You need the tools that this machine provides, in these versions:
 | Tool | Version | Source |
 |---|---|---|
 | ngspice | 45, compiled with KLU and d_cosim | the machine's own build |
-| Icarus Verilog | 13 | the machine's own build (Debian's Icarus 12 cannot build goa5t_cal) |
+| Icarus Verilog | 13 | the machine's own build |
 | xschem | 3.4.7 | the machine's own build |
 | Tcl, GNU make, git | as packaged | apt |
 | sky130A PDK | | under `PDK_ROOT` |
 | signoff | | the project's sign-off command |
 
-The packaged ngspice, Icarus and xschem are older than these, so `.ci/run` installs only their shared libraries from apt and stops with an error when a tool is missing or of another version. xschem keeps its user folder under build/xschem/home, so the build also works with an empty HOME. goa5t does not ship `signoff`. It is the tool that judges the benches' figures against the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The apt packages of these three are older (ngspice 44.2, Icarus 12 and xschem 3.4.4), and Icarus 12 cannot build goa5t_cal. So `.ci/run` installs only their shared libraries from apt, and stops with an error when a tool is missing or of another version. xschem keeps its user folder under build/xschem/home, so the build also works with an empty HOME.
+
+goa5t does not ship `signoff`. It is the tool that judges the benches' figures against the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Run the main job, the march at the typical corner (netlists and logic are built first):
 
