@@ -2,6 +2,7 @@ Delay step pick, one step backwards
 * Code 3 is 0.10 ns faster than code 2 (delays 1.00, 1.60, 2.25, 2.15, 2.80,
 * 3.50, 4.25 and 5.05 ns), so the smallest step is negative.
 * expect step_min_ns -0.10
+
 .param vdd=1.8
 
 * one START pulse per code, as in the delay bench

@@ -11,6 +11,7 @@ Delay step pick, smallest step early
 * expect t6 4.65e-9
 * expect t7 5.45e-9
 * expect step_min_ns 0.30
+
 .param vdd=1.8
 
 * one START pulse per code, as in the delay bench

@@ -4,6 +4,7 @@ Delay step pick with a missing strobe
 * expect step_min_ns 0.30
 * must_fail \.meas tran t7 trig v\(start\) .* failed
 * must_fail step_min_ns has 0 values, expected 1
+
 .param vdd=1.8
 
 * one START pulse per code, as in the delay bench

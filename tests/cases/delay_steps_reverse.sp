@@ -3,6 +3,7 @@ Delay step pick, smallest step late
 * 0.65 and 0.60 ns), so delays of 1.00, 1.80, 2.55, 3.25, 3.90, 4.20, 4.85 and
 * 5.45 ns.
 * expect step_min_ns 0.30
+
 .param vdd=1.8
 
 * one START pulse per code, as in the delay bench
