@@ -1,26 +1,40 @@
 # goa5t build
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+XSCHEM_HOME := build/xschem/home
+XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
              --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test measure-test clean
+.PHONY: all netlist generated-check measure-test runner-test test clean
 
 all: netlist
 
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.tcl
-	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	@mkdir -p build/xschem/raw $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem/raw $<
 	tclsh scripts/top_subckt.tcl build/xschem/raw/$*.spice $@
+
+# Regenerate the generated schematics and compare them with the committed ones
+generated-check:
+	tclsh tests/check_generated.tcl
+
+# Run the known-answer tests of the decks' own measurements
+measure-test:
+	tclsh tests/run_measure.tcl
+	tclsh tests/test_strobe_peak.tcl
+
+# Check that the test runners count a must-fail case refused for another reason as a failure
+runner-test: logic
+	tclsh tests/check_runners.tcl
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist logic-test measure-test
+test: netlist generated-check logic-test measure-test runner-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \
@@ -29,10 +43,6 @@ test: netlist logic-test measure-test
 	echo "test: open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
-
-# Tests of the benches' own measurements
-measure-test:
-	tclsh tests/test_strobe_peak.tcl
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * Smallest strobe peak over the read cycles
-.control
+
 * A cycle runs from one clock edge to the next and is a read when CE is high
 * and WEN low 1 ns before its edge. Expects the vectors strobe_in, strobe_ce,
 * strobe_wen, strobe_first_edge, strobe_period and vdd_level.
@@ -47,4 +47,3 @@ if strobe_reads > 0 and strobe_failed = 0
   let strobe_peak_pct = strobe_lowest/vdd_level*100
   echo "strobe_peak_pct = $&strobe_peak_pct"
 end
-.endc

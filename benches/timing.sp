@@ -42,7 +42,7 @@ xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save clk q7 q0 xcore.wl15 xcore.wl0 xcore.wl7 xcore.rd1 xcore.wr1 xcore.rd0 xcore.wr0
-+ xcore.xcol15.rdb xcore.xcol0.rdb xcore.we15 xcore.web15 xcore.we0 xcore.web0 xcore.strb
++ xcore.xcol15.rdb xcore.xcol0.rdb xcore.we15 xcore.web15 xcore.we0 xcore.web0 xcore.strb xcore.all
 echo "timing: seven cycles of the core"
 run
 let low = 0.1*vdd_level
@@ -106,6 +106,22 @@ let all_after_we_ns = (reset_c4 - drive_c4)*1e9
 echo "all_after_we_ns = $&all_after_we_ns"
 let all_after_we_ns = (reset_c5 - drive_c5)*1e9
 echo "all_after_we_ns = $&all_after_we_ns"
+
+* ALL low before the next RD or WR rises
+meas tran all_down_c0 when v(xcore.all)=low fall=1 td=5n
+meas tran next_up_c0 when v(xcore.rd1)=low rise=1 td=25n
+meas tran all_down_c1 when v(xcore.all)=low fall=1 td=25n
+meas tran next_up_c1 when v(xcore.wr1)=low rise=1 td=45n
+meas tran all_down_c2 when v(xcore.all)=low fall=1 td=45n
+meas tran next_up_c2 when v(xcore.rd1)=low rise=1 td=65n
+meas tran all_down_c3 when v(xcore.all)=low fall=1 td=65n
+meas tran next_up_c3 when v(xcore.wr0)=low rise=1 td=85n
+meas tran all_down_c4 when v(xcore.all)=low fall=1 td=85n
+meas tran next_up_c4 when v(xcore.rd0)=low rise=1 td=105n
+foreach cycle 0 1 2 3 4
+  let all_before_next_ns = (next_up_c{$cycle} - all_down_c{$cycle})*1e9
+  echo "all_before_next_ns = $&all_before_next_ns"
+end
 
 * X reset over before the next cycle, and the cycle's length
 meas tran edge_c5 when v(clk)=half rise=6

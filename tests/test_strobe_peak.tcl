@@ -44,7 +44,7 @@ proc write_deck {path cycles {omit {}}} {
             puts $file "let $vector = v($node)"
         }
     }
-    puts $file "source [file join $::root benches strobe_peak.ctl]"
+    puts $file ".include [file join $::root benches strobe_peak.ctl]"
     puts $file ".endc"
     puts $file ".end"
     close $file

@@ -76,13 +76,26 @@ Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners 
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
 | standby_split (own) | at least 80 % | 103.3 % at ff, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run on a clean clone of commit 2ecd9f6 (sampled every 10 s; that run was cut off by a restart of the machine before its end), and 85 minutes of wall time in the final CI run of commit c4ffb89, far over the 20 minutes that the plan allows; the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, CI run of commit 2ecd9f6), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
+CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run on a clean clone of commit 2ecd9f6 (sampled every 10 s; that run was cut off by a restart of the machine before its end), and 85 minutes of wall time in the final CI run of commit c4ffb89, far over the 20 minutes of one thread that the design review sets for the march (finding R9); the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, CI run of commit 2ecd9f6), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
 ## Getting started
 
-You need the tools that this machine provides: ngspice with d_cosim, Icarus Verilog, xschem, Tcl, GNU make, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. goa5t does not ship `signoff`. It is the tool that judges the benches' figures against the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list.
+You need the tools that this machine provides, in these versions:
+
+| Tool | Version | Source |
+|---|---|---|
+| ngspice | 45, compiled with KLU and d_cosim | the machine's own build |
+| Icarus Verilog | 13 | the machine's own build |
+| xschem | 3.4.7 | the machine's own build |
+| Tcl, GNU make, git | as packaged | apt |
+| sky130A PDK | | under `PDK_ROOT` |
+| signoff | | the project's sign-off command |
+
+The apt packages of these three are older (ngspice 44.2, Icarus 12 and xschem 3.4.4), and Icarus 12 cannot build goa5t_cal. So `.ci/run` installs only their shared libraries from apt, and stops with an error when a tool is missing or of another version. xschem keeps its user folder under build/xschem/home, so the build also works with an empty HOME.
+
+goa5t does not ship `signoff`. It is the tool that judges the benches' figures against the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Run the main job, the march at the typical corner (netlists and logic are built first):
 
@@ -90,11 +103,22 @@ Run the main job, the march at the typical corner (netlists and logic are built 
 make netlist logic && signoff sim signoff/goa5t.toml march --corner tt
 ```
 
-Run the tests, which build everything from source, run the logic tests and `signoff run` on every configuration in signoff/, then print the pending list:
+Run the tests, which build everything from source, run the project's own tests and `signoff run` on every configuration in signoff/, then print the pending list:
 
 ```
 make test
 ```
+
+The project's own tests take a few seconds and can be run alone:
+
+| Target | Checks |
+|---|---|
+| generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
+| logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp |
+| runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
+
+A case that must fail names the reason it must be refused for (`must_fail REASON`, a regular expression that the runner's message must match), so a simulation that never ran or a garbled deck is never taken for the expected fault.
 
 CI (`.ci/run`) installs its packages and calls `make test`.
 
@@ -102,11 +126,11 @@ CI (`.ci/run`) installs its packages and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf blocks as schematics and symbols |
+| xschem/ | Leaf blocks as schematics and symbols, and the generators of the regular ones (gen_*.tcl) |
 | spice/ | goa5t_core, hand-written above the netlisted blocks |
 | rtl/ | goa5t_cal |
 | benches/ | ngspice decks and the march sequencer run through d_cosim |
-| scripts/ | Netlist post-processing and the generators of the regular schematics |
+| scripts/ | Netlist post-processing |
 | signoff/ | Configuration, locked limits copy and the pending list |
 | tests/ | Logic tests and their cases |
 | doc/ | Design notes and the design review table |
