@@ -14,15 +14,16 @@ while strobe_k < strobe_cycles
   let strobe_sample = strobe_edge - 1e-9
   let strobe_end = strobe_edge + strobe_period
 
-  * a failed measure keeps the value set before it
-  let strobe_ce_level = -1
-  let strobe_wen_level = -1
+  * A failed measure keeps the value set before it. Low levels sit a little
+  * below ground, so the marker lies far below.
+  let strobe_ce_level = -1e3
+  let strobe_wen_level = -1e3
   meas tran strobe_ce_level find strobe_ce at=$&strobe_sample
   meas tran strobe_wen_level find strobe_wen at=$&strobe_sample
-  if strobe_ce_level < 0
+  if strobe_ce_level < -1
     let strobe_failed = 1
   end
-  if strobe_wen_level < 0
+  if strobe_wen_level < -1
     let strobe_failed = 1
   end
   if strobe_ce_level > strobe_half

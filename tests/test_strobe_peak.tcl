@@ -8,7 +8,8 @@ set failures 0
 
 # Write a deck of 20 ns cycles from 5 ns. Each cycle is {ce wen peak}: the
 # request levels before its edge and the height of a 1 ns strobe pulse 4 ns
-# after it. Skip a vector by naming it in omit.
+# after it. A low request sits 0.4 mV below ground, as the buffers' outputs
+# do in the march. Skip a vector by naming it in omit.
 proc write_deck {path cycles {omit {}}} {
     set vdd 1.8
     set ce "0 0"
@@ -20,7 +21,7 @@ proc write_deck {path cycles {omit {}}} {
         lassign $cycle c w peak
         set edge [expr {5e-9 + 20e-9 * $k}]
         foreach {name value} [list ce $c wen $w] {
-            set level [expr {$value * $vdd}]
+            set level [expr {$value ? $vdd : -0.4e-3}]
             append $name " [expr {$edge - 3e-9}] [dict get $last $name] [expr {$edge - 2.9e-9}] $level"
             dict set last $name $level
         }
