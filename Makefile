@@ -34,3 +34,4 @@ clean:
 	rm -rf build
 
 include mk/logic.mk
+include mk/layout.mk

@@ -1,0 +1,12 @@
+# Drawn column
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: layout
+
+layout: build/layout/goa5t_column.gds
+
+build/layout/goa5t_column.gds: layout/goa5t_column.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/goa5t_column.tcl </dev/null
