@@ -56,6 +56,7 @@ proc via1only {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 cellname rename (UNNAMED) goa5t_column
 snap internal
 
@@ -233,6 +234,232 @@ set top [expr {16 * $height}]
 foreach net {VDD WEB BLB WE VSS} {
     rect metal2 [expr {$track($net) - 0.07}] -0.2 [expr {$track($net) + 0.07}] [expr {$top + 0.2}]
 }
+
+# Vertical-gate device for the periphery: gate centred on x, drain and
+# source strips left and right, gate contact below or above
+proc vmos {fet diff contact x ybot w l padside} {
+    global sd cut gap
+    set ytop [expr {$ybot + $w}]
+    set gl [expr {$x - $l / 2.0}]
+    set gr [expr {$x + $l / 2.0}]
+    rect $diff [expr {$gl - $sd}] $ybot $gl $ytop
+    rect $fet $gl $ybot $gr $ytop
+    rect $diff $gr $ybot [expr {$gr + $sd}] $ytop
+    foreach {a b} [list [expr {$gl - $gap - $cut}] [expr {$gl - $gap}] [expr {$gr + $gap}] [expr {$gr + $gap + $cut}]] {
+        rect $contact $a [expr {$ybot + 0.06}] $b [expr {$ytop - 0.06}]
+        rect locali $a [expr {$ybot - 0.02}] $b [expr {$ytop + 0.02}]
+    }
+    if {$padside eq "below"} {
+        set cy [expr {$ybot - 0.45}]
+    } else {
+        set cy [expr {$ytop + 0.28}]
+    }
+    rect poly $gl [expr {min($cy, $ybot - 0.13)}] $gr [expr {max($cy + $cut, $ytop + 0.13)}]
+    rect poly [expr {min($gl, $x - 0.135)}] [expr {$cy - 0.08}] [expr {max($gr, $x + 0.135)}] [expr {$cy + $cut + 0.08}]
+    rect pc [expr {$x - 0.085}] $cy [expr {$x + 0.085}] [expr {$cy + $cut}]
+    rect locali [expr {$x - 0.085}] [expr {$cy - 0.08}] [expr {$x + 0.085}] [expr {$cy + $cut + 0.08}]
+    rect mcon [expr {$x - 0.085}] $cy [expr {$x + 0.085}] [expr {$cy + $cut}]
+    return [list [expr {$gl - $gap - $cut / 2.0}] [expr {$gr + $gap + $cut / 2.0}] [expr {$cy + $cut / 2.0}]]
+}
+
+# Join a contact strip at x to metal1 at y
+proc tap1 {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Metal1 run from x1 to x2 at y, wide enough for vias and contacts at its ends
+proc run1 {x1 x2 y} {
+    rect metal1 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via1at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Periphery tracks below the array
+set track(RDB) [expr {$xc - 0.9}]
+set track(W1B) [expr {$xc + 0.9}]
+set track(BL) $track(BLB)
+
+# BLB clamp, gate RDB
+set ybot [expr {-0.7 - $size(MCLAMP_W)}]
+lassign [vmos nfet ndiff ndc $track(RDB) $ybot $size(MCLAMP_W) $size(MCLAMP_L) below] left right pad
+via1at $track(RDB) $pad
+rect metal1 [expr {$track(RDB) - 0.16}] [expr {$pad - 0.13}] [expr {$track(RDB) + 0.16}] [expr {$pad + 0.13}]
+tap1 $right -1.2
+run1 $right $track(BLB) -1.2
+via1at $track(BLB) -1.2
+tap1 $left [expr {$ybot + 0.5}]
+run1 $left $track(VSS) [expr {$ybot + 0.5}]
+via1at $track(VSS) [expr {$ybot + 0.5}]
+set clampbot $ybot
+
+# Shared inverter, lvt NMOS gated by BLB
+set ytop [expr {$clampbot - 0.9}]
+set ybot [expr {$ytop - $size(MEVAL_W)}]
+lassign [vmos nfetlvt ndiff ndc $track(BLB) $ybot $size(MEVAL_W) $size(MEVAL_L) above] left right pad
+via1at $track(BLB) $pad
+rect metal1 [expr {$track(BLB) - 0.16}] [expr {$pad - 0.13}] [expr {$track(BLB) + 0.16}] [expr {$pad + 0.13}]
+set blbend $pad
+tap1 $left [expr {$ytop - 0.4}]
+run1 $left $track(VSS) [expr {$ytop - 0.4}]
+via1at $track(VSS) [expr {$ytop - 0.4}]
+set blstart [expr {$ybot + 0.4}]
+tap1 $right $blstart
+run1 $right $track(BL) $blstart
+via1at $track(BL) $blstart
+
+# WE pull-down stack, MNB (gate RDB) below MNA (gate WRITE1B)
+set ytop [expr {$ybot - 0.9}]
+set ybot [expr {$ytop - $size(MNA_W)}]
+lassign [vmos nfet ndiff ndc $track(RDB) $ybot $size(MNB_W) $size(MNB_L) below] vssx pdx padb
+via1at $track(RDB) $padb
+rect metal1 [expr {$track(RDB) - 0.16}] [expr {$padb - 0.13}] [expr {$track(RDB) + 0.16}] [expr {$padb + 0.13}]
+set xa [expr {$track(RDB) + $size(MNB_L) / 2.0 + $sd + $size(MNA_L) / 2.0}]
+lassign [vmos nfet ndiff ndc $xa $ybot $size(MNA_W) $size(MNA_L) above] unused wex pada
+run1 $xa $track(W1B) $pada
+via1at $track(W1B) $pada
+set w1bend $pada
+tap1 $wex [expr {$ytop - 0.22}]
+run1 $wex $track(WE) [expr {$ytop - 0.22}]
+via1at $track(WE) [expr {$ytop - 0.22}]
+tap1 $vssx [expr {$ybot + 0.2}]
+run1 $vssx $track(VSS) [expr {$ybot + 0.2}]
+via1at $track(VSS) [expr {$ybot + 0.2}]
+
+# Substrate tap of the periphery
+set ytap [expr {$ybot - 0.95}]
+rect psd 0.3 [expr {$ytap - 0.15}] [expr {$track(VSS) + 0.2}] [expr {$ytap + 0.15}]
+rect psc 0.42 [expr {$ytap - 0.085}] [expr {$track(VSS) + 0.08}] [expr {$ytap + 0.085}]
+rect locali 0.34 [expr {$ytap - 0.085}] [expr {$track(VSS) + 0.16}] [expr {$ytap + 0.085}]
+tap1 $track(VSS) $ytap
+run1 $track(VSS) $track(VSS) $ytap
+via1at $track(VSS) $ytap
+
+# BL precharge, gate PCH_B
+set nwtop [expr {$ytap - 0.45}]
+set ytop [expr {$nwtop - 0.2}]
+set ybot [expr {$ytop - $size(MPCH_W)}]
+set xpch [expr {$track(RDB) + 0.5}]
+lassign [vmos pfet pdiff pdc $xpch $ybot $size(MPCH_W) $size(MPCH_L) below] left right pchpad
+rect metal1 [expr {$xpch - 0.145}] [expr {$pchpad - 0.15}] [expr {$xpch + 0.145}] [expr {$pchpad + 0.15}]
+tap1 $left [expr {$ytop - 0.145}]
+run1 $left $track(VDD) [expr {$ytop - 0.145}]
+via1at $track(VDD) [expr {$ytop - 0.145}]
+set blend [expr {$ybot + 0.145}]
+tap1 $right $blend
+run1 $right $track(BL) $blend
+via1at $track(BL) $blend
+
+# WE pull-ups: weak MPW (gate RDB) and strong MPS (gate WRITE1B)
+set ytop [expr {$pchpad - 0.75}]
+set ybot [expr {$ytop - $size(MPW_W)}]
+lassign [vmos pfet pdiff pdc $track(RDB) $ybot $size(MPW_W) $size(MPW_L) below] vddw wew padw
+via1at $track(RDB) $padw
+rect metal1 [expr {$track(RDB) - 0.16}] [expr {$padw - 0.13}] [expr {$track(RDB) + 0.16}] [expr {$padw + 0.13}]
+set ybots [expr {$ytop - $size(MPS_W)}]
+lassign [vmos pfet pdiff pdc $track(W1B) $ybots $size(MPS_W) $size(MPS_L) below] wes vdds pads
+via1at $track(W1B) $pads
+rect metal1 [expr {$track(W1B) - 0.16}] [expr {$pads - 0.13}] [expr {$track(W1B) + 0.16}] [expr {$pads + 0.13}]
+set yweup [expr {$ytop - 0.3}]
+tap1 $wew $yweup
+tap1 $wes $yweup
+run1 $wew $wes $yweup
+via1at $track(WE) $yweup
+set yvdd [expr {$ytop - 1.5}]
+rect locali [expr {$vddw - 0.085}] [expr {$yvdd - 0.165}] [expr {$vddw + 0.085}] $ybot
+tap1 $vddw $yvdd
+tap1 $vdds $yvdd
+run1 [expr {$vddw - 0.01}] $vdds $yvdd
+via1at $track(VDD) $yvdd
+set weend $yweup
+
+# Standard cells: RD inverter, WRITE1B NAND, WEB AND with inverted DIN
+set srow [expr {$pads - 0.115 - 0.14 - 2.96 - 0.05}]
+set srow [expr {round($srow * 200.0) / 200.0}]
+rect nwell -0.1 [expr {$srow + 2.5}] [expr {$track(VSS) + 0.3}] $nwtop
+foreach {cell x} {inv_1 0 tapvpwrvgnd_1 1.38 nand2_1 1.84 and2b_1 3.22} {
+    box values 0um 0um 0um 0um
+    getcell sky130_fd_sc_hd__$cell child 0 0 parent [format %.3fum $x] [format %.3fum $srow]
+}
+via1at $track(VDD) [expr {$srow + 2.72}]
+via1at $track(VSS) $srow
+
+# RD in, RDB out
+rect mcon 0.4 [expr {$srow + 1.11}] 0.57 [expr {$srow + 1.28}]
+rect metal1 0.34 [expr {$srow + 1.045}] 0.63 [expr {$srow + 1.345}]
+set rdpin [list 0.34 [expr {$srow + 1.045}] 0.63 [expr {$srow + 1.345}]]
+rect mcon 0.8 [expr {$srow + 1.915}] 0.97 [expr {$srow + 2.085}]
+rect metal1 [expr {$track(RDB) - 0.16}] [expr {$srow + 1.855}] 1.03 [expr {$srow + 2.145}]
+via1at $track(RDB) [expr {$srow + 2.0}]
+set rdbend [expr {$srow + 2.0}]
+
+# DIN from the NAND's B to the AND's A_N
+rect mcon 2.015 [expr {$srow + 1.105}] 2.185 [expr {$srow + 1.275}]
+rect metal1 1.985 [expr {$srow + 0.45}] 2.215 [expr {$srow + 1.335}]
+rect metal1 1.985 [expr {$srow + 0.45}] 3.63 [expr {$srow + 0.68}]
+rect mcon 3.43 [expr {$srow + 0.815}] 3.6 [expr {$srow + 0.985}]
+rect metal1 3.4 [expr {$srow + 0.45}] 3.63 [expr {$srow + 1.045}]
+set dinpin [list 1.985 [expr {$srow + 0.45}] 3.63 [expr {$srow + 0.68}]]
+
+# WR from the NAND's A to the AND's B
+rect mcon 2.865 [expr {$srow + 1.115}] 3.035 [expr {$srow + 1.285}]
+rect metal1 2.835 [expr {$srow + 1.055}] 3.065 [expr {$srow + 1.93}]
+rect metal1 2.835 [expr {$srow + 1.67}] 5.1 [expr {$srow + 1.93}]
+rect mcon 4.865 [expr {$srow + 1.715}] 5.035 [expr {$srow + 1.885}]
+set wrpin [list 2.835 [expr {$srow + 1.67}] 5.1 [expr {$srow + 1.93}]]
+
+# WRITE1B up to the write driver
+rect mcon 2.375 [expr {$srow + 2.115}] 2.545 [expr {$srow + 2.285}]
+rect metal1 [expr {$track(W1B) - 0.16}] [expr {$srow + 2.07}] [expr {$track(W1B) + 0.16}] [expr {$srow + 2.33}]
+via1at $track(W1B) [expr {$srow + 2.2}]
+set w1bstart [expr {$srow + 2.2}]
+
+# WEB from the AND up the right side and over to its track
+set xweb 5.72
+rect mcon [expr {$xweb - 0.085}] [expr {$srow + 2.115}] [expr {$xweb + 0.085}] [expr {$srow + 2.285}]
+rect metal1 [expr {$xweb - 0.16}] [expr {$srow + 2.07}] [expr {$xweb + 0.16}] [expr {$srow + 2.33}]
+via1at $xweb [expr {$srow + 2.2}]
+run1 $track(WEB) $xweb -0.45
+via1at $track(WEB) -0.45
+via1at $xweb -0.45
+rect metal2 [expr {$xweb - 0.07}] [expr {$srow + 2.2}] [expr {$xweb + 0.07}] -0.45
+
+# Periphery tracks on metal2
+proc track2 {x y1 y2} {
+    rect metal2 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
+}
+track2 $track(VDD) 0 [expr {$srow + 2.72}]
+track2 $track(VSS) 0 $srow
+track2 $track(WEB) 0 -0.45
+track2 $track(BLB) 0 $blbend
+track2 $track(BL) $blstart $blend
+track2 $track(WE) 0 $weend
+track2 $track(RDB) $rdbend [expr {$clampbot - 0.45 + 0.085}]
+track2 $track(W1B) $w1bstart $w1bend
+
+# Port labels on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+}
+for {set r 0} {$r < 16} {incr r} {
+    if {$r % 2} {
+        set y [expr {($r + 1) * $height - $wlvia}]
+    } else {
+        set y [expr {$r * $height + $wlvia}]
+    }
+    pin WL$r metal1 0.2 [expr {$y - 0.05}] 0.3 [expr {$y + 0.05}]
+}
+foreach net {VDD WEB BLB WE VSS} {
+    pin $net metal2 [expr {$track($net) - 0.07}] [expr {$top - 0.3}] [expr {$track($net) + 0.07}] [expr {$top - 0.1}]
+}
+pin BL metal2 [expr {$track(BL) - 0.07}] [expr {$blend + 0.3}] [expr {$track(BL) + 0.07}] [expr {$blend + 0.5}]
+pin PCH_B metal1 [expr {$xpch - 0.1}] [expr {$pchpad - 0.05}] [expr {$xpch + 0.1}] [expr {$pchpad + 0.05}]
+pin RD metal1 {*}$rdpin
+pin DIN metal1 {*}$dinpin
+pin WR metal1 {*}$wrpin
 
 select top cell
 puts "column: cell [format %.3f $height] um high, array [format %.3f $top] um"

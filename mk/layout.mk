@@ -10,3 +10,14 @@ layout: build/layout/goa5t_column.gds
 build/layout/goa5t_column.gds: layout/goa5t_column.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/goa5t_column.tcl </dev/null
+
+.PHONY: layout-png
+
+# The picture in doc/ is committed; remake it after the layout changes
+layout-png: build/layout/goa5t_column.gds
+	$(PYTHON_EXE) scripts/column_png.py
+
+.PHONY: column-test
+
+column-test:
+	tclsh tests/run_column_reads.tcl
