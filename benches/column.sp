@@ -14,11 +14,12 @@ goa5t drawn column alone, written and read with the core's timing
 
 * Edges after the clock, from the core's timing bench at ss (1.62 V, 0 C),
 * the slowest corner, so every window is as long as the core's or longer.
-* The strobe is not scheduled: the delay line makes it at each corner.
+* The strobe is not scheduled: the delay line makes it at each corner from
+* a start pulse that, after its buffer, opens and closes with the core's at ss.
 .param rd_on=1.12n rd_off=8.07n wr_on=1.04n wr_off=5.56n
 .param wl_read_on=2.26n wl_read_off=6.94n wl_write_on=2.18n wl_write_off=4.49n
 .param all_on=10.31n all_off=12.87n
-.param start_on=1.91n start_off=6.6n enable_on=0.6n enable_off=8.0n
+.param start_on=1.54n start_off=6.12n enable_on=0.77n enable_off=11.78n
 .param data_on=0.62n
 
 vsupply vdd 0 {vdd}
@@ -84,62 +85,59 @@ vdata data_source 0 pwl(0 {vdd} {start + 32*period + data_on} {vdd} {start + 32*
 rdata data_source data_in 500
 xdata data_in 0 0 vdd vdd din sky130_fd_sc_hd__buf_1
 
-* Strobe from the project's delay line at code 3, started as in the core
+* Strobes from the project's delay line at every code, started as in the
+* core. The read count takes the code that the calibration would pick.
 vstart1 t1 0 pulse(0 {vdd} {start + 16*period + start_on} {edge} {edge} {start_off - start_on} {period} 16)
 vstart2 t2 t1 pulse(0 {vdd} {start + 50*period + start_on} {edge} {edge} {start_off - start_on} {period} 16)
 vstart3 t3 t2 pulse(0 {vdd} {start + 33*period + start_on} {edge} {edge} {start_off - start_on} {34*period} 2)
-rstart t3 start_in 500
-xstart start_in 0 0 vdd vdd delay_start sky130_fd_sc_hd__buf_1
+rstart t3 start_source 500
+xstart start_source 0 0 vdd vdd start_in sky130_fd_sc_hd__buf_2
 venable1 n1 0 pulse(0 {vdd} {start + 16*period + enable_on} {edge} {edge} {enable_off - enable_on} {period} 16)
 venable2 n2 n1 pulse(0 {vdd} {start + 50*period + enable_on} {edge} {edge} {enable_off - enable_on} {period} 16)
 venable3 n3 n2 pulse(0 {vdd} {start + 33*period + enable_on} {edge} {edge} {enable_off - enable_on} {34*period} 2)
-renable n3 enable_in 500
-xenable enable_in 0 0 vdd vdd delay_enable sky130_fd_sc_hd__buf_1
-rcode vdd code_in 500
-xcode1 code_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xcode0 code_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xdelay delay_start 0 code1 code0 delay_enable strobe vdd 0 goa5t_delayline
+renable n3 enable_source 500
+xenable enable_source 0 0 vdd vdd enable_in sky130_fd_sc_hd__buf_2
+rcodehigh vdd code_in 500
+xcodehigh code_in 0 0 vdd vdd one sky130_fd_sc_hd__buf_1
+xcodelow code_in 0 0 vdd vdd zero sky130_fd_sc_hd__inv_1
+
+.subckt strobe start_in enable_in code2 code1 code0 data q vdd vss
+xdelay start_in code2 code1 code0 enable_in strobe vdd vss goa5t_delayline
+xcapture strobe data vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+.ends
+
+xstrobe0 start_in enable_in zero zero zero mux_out q0 vdd 0 strobe
+xstrobe1 start_in enable_in zero zero one mux_out q1 vdd 0 strobe
+xstrobe2 start_in enable_in zero one zero mux_out q2 vdd 0 strobe
+xstrobe3 start_in enable_in zero one one mux_out q3 vdd 0 strobe
+xstrobe4 start_in enable_in one zero zero mux_out q4 vdd 0 strobe
+xstrobe5 start_in enable_in one zero one mux_out q5 vdd 0 strobe
+xstrobe6 start_in enable_in one one zero mux_out q6 vdd 0 strobe
+xstrobe7 start_in enable_in one one one mux_out q7 vdd 0 strobe
 
 * The column under test
 xcol wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + din wr rd pch_b bl blb we web vdd 0 goa5t_column
 
-* Loads of the other seven columns of the half on RD, PCH_B and WR, and of
-* the column that shares DIN
-xrdload1 rd 0 0 vdd vdd rdl1 sky130_fd_sc_hd__inv_1
-xrdload2 rd 0 0 vdd vdd rdl2 sky130_fd_sc_hd__inv_1
-xrdload3 rd 0 0 vdd vdd rdl3 sky130_fd_sc_hd__inv_1
-xrdload4 rd 0 0 vdd vdd rdl4 sky130_fd_sc_hd__inv_1
-xrdload5 rd 0 0 vdd vdd rdl5 sky130_fd_sc_hd__inv_1
-xrdload6 rd 0 0 vdd vdd rdl6 sky130_fd_sc_hd__inv_1
-xrdload7 rd 0 0 vdd vdd rdl7 sky130_fd_sc_hd__inv_1
+* Loads of the other seven columns of the half on RD (inverter input),
+* PCH_B (precharge gate) and WR (NAND and AND inputs), as their kit devices,
+* and of the column that shares DIN
+xrdloadn 0 rd 0 0 sky130_fd_pr__nfet_01v8 w=4.55 l=0.15 nf=7 ad=1.18 as=1.18 pd=12.7 ps=12.7
+xrdloadp vdd rd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 nf=7 ad=1.82 as=1.82 pd=17.6 ps=17.6
 xpchload vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 nf=7 ad=1.705 as=1.705 pd=15.82 ps=15.82
-xwrnand1 wr vdd 0 0 vdd vdd wn1 sky130_fd_sc_hd__nand2_1
-xwrnand2 wr vdd 0 0 vdd vdd wn2 sky130_fd_sc_hd__nand2_1
-xwrnand3 wr vdd 0 0 vdd vdd wn3 sky130_fd_sc_hd__nand2_1
-xwrnand4 wr vdd 0 0 vdd vdd wn4 sky130_fd_sc_hd__nand2_1
-xwrnand5 wr vdd 0 0 vdd vdd wn5 sky130_fd_sc_hd__nand2_1
-xwrnand6 wr vdd 0 0 vdd vdd wn6 sky130_fd_sc_hd__nand2_1
-xwrnand7 wr vdd 0 0 vdd vdd wn7 sky130_fd_sc_hd__nand2_1
-xwrand1 0 wr 0 0 vdd vdd wa1 sky130_fd_sc_hd__and2b_1
-xwrand2 0 wr 0 0 vdd vdd wa2 sky130_fd_sc_hd__and2b_1
-xwrand3 0 wr 0 0 vdd vdd wa3 sky130_fd_sc_hd__and2b_1
-xwrand4 0 wr 0 0 vdd vdd wa4 sky130_fd_sc_hd__and2b_1
-xwrand5 0 wr 0 0 vdd vdd wa5 sky130_fd_sc_hd__and2b_1
-xwrand6 0 wr 0 0 vdd vdd wa6 sky130_fd_sc_hd__and2b_1
-xwrand7 0 wr 0 0 vdd vdd wa7 sky130_fd_sc_hd__and2b_1
+xwrloadn 0 wr 0 0 sky130_fd_pr__nfet_01v8 w=7.49 l=0.15 nf=14 ad=1.94 as=1.94 pd=22.1 ps=22.1
+xwrloadp vdd wr vdd vdd sky130_fd_pr__pfet_01v8_hvt w=9.94 l=0.15 nf=14 ad=2.58 as=2.58 pd=27.6 ps=27.6
 xdinnand vdd din 0 0 vdd vdd dn sky130_fd_sc_hd__nand2_1
 xdinand din vdd 0 0 vdd vdd da sky130_fd_sc_hd__and2b_1
 
-* Readout: BL run to the mux (wire estimate), mux on this column, capture flop
+* Readout: BL run to the mux (wire estimate) and the mux on this column.
+* Its output feeds the eight capture flops above.
 cbl bl 0 2f
 xmux vdd bl vdd 0 0 vdd vdd mux_out sky130_fd_sc_hd__mux2_1
-xcapture strobe mux_out 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
-xqload q 0 0 vdd vdd q_b sky130_fd_sc_hd__inv_1
 
 .tran 20p 1365n
-.options klu
-.save v(q) v(strobe) v(bl) v(blb)
+.options klu bypass=1
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 .control
 set num_threads=1
@@ -147,7 +145,7 @@ echo "column: 68 cycles, 34 reads"
 run
 echo "column reads" > column_reads.txt
 
-* Sample the capture flop just before the clock edge after each read.
+* Sample the capture flops just before the clock edge after each read.
 * Cycles 16 to 31 and 67 expect 1, cycles 33 and 50 to 65 expect 0.
 let cycle = 16
 while cycle < 68
@@ -169,8 +167,15 @@ while cycle < 68
   end
   if expected >= 0
     let t = 5e-9 + (cycle + 1) * 20e-9 - 0.5e-9
-    meas tran q_read find v(q) at=$&t
-    echo "read $&cycle $&expected $&q_read $&vdd_level" >> column_reads.txt
+    meas tran q0_read find v(q0) at=$&t
+    meas tran q1_read find v(q1) at=$&t
+    meas tran q2_read find v(q2) at=$&t
+    meas tran q3_read find v(q3) at=$&t
+    meas tran q4_read find v(q4) at=$&t
+    meas tran q5_read find v(q5) at=$&t
+    meas tran q6_read find v(q6) at=$&t
+    meas tran q7_read find v(q7) at=$&t
+    echo "read $&cycle $&expected $&q0_read $&q1_read $&q2_read $&q3_read $&q4_read $&q5_read $&q6_read $&q7_read $&vdd_level" >> column_reads.txt
   end
   let cycle = cycle + 1
 end

@@ -69,9 +69,10 @@ set xc [expr {$half3 + 0.55}]
 
 # x of the cell's vertical lines on metal2
 set track(VDD) [expr {$xc - $half3 - 0.30}]
-set track(WEB) [expr {$xc - 0.465}]
+# WE and WEB sit 0.8 um either side of BLB to keep their coupling to BLB low
+set track(WEB) [expr {$xc - 0.8}]
 set track(BLB) $xc
-set track(WE)  [expr {$xc + 0.465}]
+set track(WE)  [expr {$xc + 0.8}]
 set track(VSS) [expr {$xc + $half3 + 0.475}]
 
 # y of each layer of the cell, BLB contact on y = 0 and VDD on y = height
@@ -99,6 +100,8 @@ proc bitcell {} {
     rect ndc [expr {$x1 + 0.06}] $xcut [expr {$x2 - 0.06}] [expr {$xcut + $cut}]
     rect locali [expr {$x1 - 0.02}] $xcut [expr {$x2 + 0.02}] [expr {$xcut + $cut}]
     via2m2 $track(BLB) 0.0
+    rect metal2 [expr {$track(BLB) - 0.14}] -0.185 [expr {$track(BLB) + 0.14}] 0.185
+    rect via2 [expr {$track(BLB) - 0.14}] -0.14 [expr {$track(BLB) + 0.14}] 0.14
 
     # WL poly with its contact and metal1 strap
     set padx [expr {$x1 - $pcgap - $cut}]
@@ -142,9 +145,10 @@ proc bitcell {} {
         set mx [expr {($c1 + $c2) / 2.0}]
         rect mcon [expr {min($c1, $c2)}] $npad [expr {max($c1, $c2)}] [expr {$npad + $cut}]
         set vy [expr {$npad + $cut + 0.15}]
-        rect metal1 [expr {$mx - 0.145}] [expr {$npad - 0.03}] [expr {$mx + 0.145}] [expr {$vy + 0.16}]
-        rect via1 [expr {$mx - 0.13}] [expr {$vy - 0.13}] [expr {$mx + 0.13}] [expr {$vy + 0.13}]
-        rect metal2 [expr {$mx - 0.13}] [expr {$vy - 0.16}] [expr {$mx + 0.13}] [expr {$vy + 0.16}]
+        set vx [expr {$side < 0 ? $track(WEB) : $track(WE)}]
+        rect metal1 [expr {min($mx - 0.145, $vx - 0.16)}] [expr {$npad - 0.03}] [expr {max($mx + 0.145, $vx + 0.16)}] [expr {$vy + 0.16}]
+        rect via1 [expr {$vx - 0.13}] [expr {$vy - 0.13}] [expr {$vx + 0.13}] [expr {$vy + 0.13}]
+        rect metal2 [expr {$vx - 0.13}] [expr {$vy - 0.16}] [expr {$vx + 0.13}] [expr {$vy + 0.16}]
 
         # storage node from the N row up to the P row
         set sa [expr {min($ca, $cb)}]
@@ -230,10 +234,12 @@ set rowbase 0.0
 set rowflip 0
 set top [expr {16 * $height}]
 
-# Vertical lines of the column on metal2
-foreach net {VDD WEB BLB WE VSS} {
+# Vertical lines of the column. BLB runs alone on metal3, away from the
+# WE and WEB lines on metal2 that would otherwise double its capacitance.
+foreach net {VDD WEB WE VSS} {
     rect metal2 [expr {$track($net) - 0.07}] -0.2 [expr {$track($net) + 0.07}] [expr {$top + 0.2}]
 }
+rect metal3 [expr {$track(BLB) - 0.165}] -0.2 [expr {$track(BLB) + 0.165}] [expr {$top + 0.2}]
 
 # Vertical-gate device for the periphery: gate centred on x, drain and
 # source strips left and right, gate contact below or above
@@ -277,8 +283,10 @@ proc via1at {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Periphery tracks below the array
+# Periphery tracks below the array. WE steps in to make room for WRITE1B.
 set track(RDB) [expr {$xc - 0.9}]
+set arrayWE $track(WE)
+set track(WE) [expr {$xc + 0.465}]
 set track(W1B) [expr {$xc + 0.9}]
 set track(BL) $track(BLB)
 
@@ -435,7 +443,9 @@ track2 $track(VSS) 0 $srow
 track2 $track(WEB) 0 -0.45
 track2 $track(BLB) 0 $blbend
 track2 $track(BL) $blstart $blend
-track2 $track(WE) 0 $weend
+track2 $arrayWE 0 -0.35
+rect metal2 [expr {$track(WE) - 0.07}] -0.49 [expr {$arrayWE + 0.07}] -0.35
+track2 $track(WE) -0.35 $weend
 track2 $track(RDB) $rdbend [expr {$clampbot - 0.45 + 0.085}]
 track2 $track(W1B) $w1bstart $w1bend
 
@@ -452,7 +462,9 @@ for {set r 0} {$r < 16} {incr r} {
     }
     pin WL$r metal1 0.2 [expr {$y - 0.05}] 0.3 [expr {$y + 0.05}]
 }
-foreach net {VDD WEB BLB WE VSS} {
+set track(WE) $arrayWE
+pin BLB metal3 [expr {$track(BLB) - 0.1}] [expr {$top - 0.3}] [expr {$track(BLB) + 0.1}] [expr {$top - 0.1}]
+foreach net {VDD WEB WE VSS} {
     pin $net metal2 [expr {$track($net) - 0.07}] [expr {$top - 0.3}] [expr {$track($net) + 0.07}] [expr {$top - 0.1}]
 }
 pin BL metal2 [expr {$track(BL) - 0.07}] [expr {$blend + 0.3}] [expr {$track(BL) + 0.07}] [expr {$blend + 0.5}]

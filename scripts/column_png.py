@@ -23,9 +23,9 @@ view.load_layout(gds, True)
 view.active_cellview().layout().cell("goa5t_column").transform(db.Trans(db.Trans.R90))
 print(f"column_png: read {gds}")
 
-# Draw the wells, diffusion, poly, local interconnect and two metals
+# Draw the wells, diffusion, poly, local interconnect and three metals
 view.load_layer_props(props)
-shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (66, 44), (67, 44), (68, 44)}
+shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (66, 44), (67, 44), (68, 44)}
 layer = view.begin_layers()
 while not layer.at_end():
     node = layer.current()
