@@ -137,7 +137,8 @@ xmux vdd bl vdd 0 0 vdd vdd mux_out sky130_fd_sc_hd__mux2_1
 
 .tran 20p 1365n
 .options klu bypass=1
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xstrobe0.strobe) v(xstrobe1.strobe)
++ v(xstrobe2.strobe) v(xstrobe3.strobe) v(xstrobe4.strobe) v(xstrobe5.strobe) v(xstrobe6.strobe) v(xstrobe7.strobe)
 
 .control
 set num_threads=1
@@ -145,7 +146,9 @@ echo "column: 68 cycles, 34 reads"
 run
 echo "column reads" > column_reads.txt
 
-* Sample the capture flops just before the clock edge after each read.
+* Sample the capture flops just before the clock edge after each read, and
+* the peak of each strobe during the read, since a flop that was never
+* clocked only holds older data.
 * Cycles 16 to 31 and 67 expect 1, cycles 33 and 50 to 65 expect 0.
 let cycle = 16
 while cycle < 68
@@ -167,6 +170,7 @@ while cycle < 68
   end
   if expected >= 0
     let t = 5e-9 + (cycle + 1) * 20e-9 - 0.5e-9
+    let t0 = t - 19.5e-9
     meas tran q0_read find v(q0) at=$&t
     meas tran q1_read find v(q1) at=$&t
     meas tran q2_read find v(q2) at=$&t
@@ -175,7 +179,15 @@ while cycle < 68
     meas tran q5_read find v(q5) at=$&t
     meas tran q6_read find v(q6) at=$&t
     meas tran q7_read find v(q7) at=$&t
-    echo "read $&cycle $&expected $&q0_read $&q1_read $&q2_read $&q3_read $&q4_read $&q5_read $&q6_read $&q7_read $&vdd_level" >> column_reads.txt
+    meas tran s0_peak max v(xstrobe0.strobe) from=$&t0 to=$&t
+    meas tran s1_peak max v(xstrobe1.strobe) from=$&t0 to=$&t
+    meas tran s2_peak max v(xstrobe2.strobe) from=$&t0 to=$&t
+    meas tran s3_peak max v(xstrobe3.strobe) from=$&t0 to=$&t
+    meas tran s4_peak max v(xstrobe4.strobe) from=$&t0 to=$&t
+    meas tran s5_peak max v(xstrobe5.strobe) from=$&t0 to=$&t
+    meas tran s6_peak max v(xstrobe6.strobe) from=$&t0 to=$&t
+    meas tran s7_peak max v(xstrobe7.strobe) from=$&t0 to=$&t
+    echo "read $&cycle $&expected $&q0_read $&q1_read $&q2_read $&q3_read $&q4_read $&q5_read $&q6_read $&q7_read $&s0_peak $&s1_peak $&s2_peak $&s3_peak $&s4_peak $&s5_peak $&s6_peak $&s7_peak $&vdd_level" >> column_reads.txt
   end
   let cycle = cycle + 1
 end

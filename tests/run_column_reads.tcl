@@ -12,6 +12,8 @@ set expectations {
     column_miss.txt            {3 33}
     column_late.txt            {5 33}
     column_never.txt           {7 31}
+    column_no_strobe.txt       {7 0}
+    column_stale_pass.txt      {5 34}
     column_near_half.txt       {3 32}
     column_garbled.txt         fail
     column_short_line.txt      fail
