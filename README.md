@@ -41,7 +41,7 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. No layout has been drawn or extracted yet, and no figure below comes from the model. Each figure below names its bench and its worst corner.
+All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. The critical column is drawn and extracted (next section), but the core does not use its extraction yet, and no figure below comes from the model. Each figure below names its bench and its worst corner.
 
 Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). The standby, standby_split and held-clock rows come from the final CI run on a clean clone of the same day (commit c4ffb89), after those two benches got tighter step control and the held-clock bench moved to the SPARSE solver (design notes); every other figure of that CI run matched the sign-off run. Where a row runs at several corners, the worst figure is given with its corner. Source: schematic, for every row.
 
@@ -80,6 +80,20 @@ CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 min
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
+## Drawn column
+
+One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared inverter) is drawn by the Magic Tcl script layout/goa5t_column.tcl, whose table at the top holds every device size. `make layout` writes build/layout/goa5t_column.gds and `make layout-png` redraws doc/goa5t_column_layout.png. Its own configuration, signoff/goa5t_column.toml, runs DRC (KLayout and Magic), LVS, extraction, the column bench and the layout fault.
+
+| Item | Result | Source |
+|---|---|---|
+| Cell | 3.12 um x 4.365 um | layout |
+| Column | 6.36 um x 87.09 um bounding box (16 cells 69.84 um tall, 3.2 um wide) | layout |
+| DRC, LVS, extraction | clean, matched | `signoff run signoff/goa5t_column.toml` of 2026-12-25 |
+| column_rw (at least 34 reads) | 34 at tt, ff, sf and fs, 0 at ss, missed (design notes) | column bench in the same run, extracted |
+| Layout fault (a missing contact) | caught by LVS | same run |
+
+The column bench took 425 s of CPU at tt and 384 s at ss (one ngspice thread with KLU, measured with /usr/bin/time around `signoff sim`).
+
 ## Getting started
 
 You need the tools that this machine provides: ngspice with d_cosim, Icarus Verilog, xschem, Tcl, GNU make, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. goa5t does not ship `signoff`. It is the tool that judges the benches' figures against the specification, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is on the pending list.
@@ -108,5 +122,6 @@ CI (`.ci/run`) installs its packages and calls `make test`.
 | benches/ | ngspice decks and the march sequencer run through d_cosim |
 | scripts/ | Netlist post-processing and the generators of the regular schematics |
 | signoff/ | Configuration, locked limits copy and the pending list |
-| tests/ | Logic tests and their cases |
+| layout/ | Magic Tcl script of the drawn column |
+| tests/ | Logic and read count tests, their cases, and the planted faults |
 | doc/ | Design notes and the design review table |

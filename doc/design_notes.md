@@ -108,3 +108,23 @@ The plan asks for the whole-core march to run within 20 minutes of CPU at one co
 So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
 
 The whole pattern is kept, as the plan requires of a march that cannot fit: calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
+
+## Wire loads of the drawn column against the estimates
+
+The drawn column (layout/goa5t_column.tcl, `make layout`) is 69.84 um tall for its 16 cells, because the cell is 4.365 um high and 3.12 um wide, so its vertical lines are about 75 % longer than the 40 um that goa5t_colwire assumes. Extraction with `signoff extract signoff/goa5t_column.toml goa5t_column` (Magic, capacitance only, 2026-12-25) gives these wiring capacitances:
+
+| Net | goa5t_colwire estimate | Extracted wiring |
+|---|---|---|
+| BLB | 6 fF | 15.1 fF |
+| WE | 6 fF | 20.2 fF |
+| WEB | 6 fF | 20.7 fF |
+| WL, one column | 0.6 fF | 0.83 to 0.91 fF |
+| BL, inside the column | 2 fF (run to the readout) | 1.4 fF |
+
+In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, and 12.3 of its 19.4 fF were coupling to those two lines. WE rises during every read while BLB floats, so that coupling also lifted BLB in a read of 1. BLB now runs alone on metal3, and WE and WEB sit 0.8 um either side of it on metal2, which leaves 2.9 fF of coupling. The junctions move the other way: the BLB contact of N3 is shared by two mirrored rows, so each N3 source has 0.28 um2 and 2.28 um against 0.58 um2 and 4.58 um in the schematic, and the shared X diffusion of N1 and N2 gives each 0.14 um2 and 1.28 um against 0.29 um2 and 2.58 um. The sign-off LVS does not compare junction areas, so these extracted values are the ones simulated. The storage nodes carry 0.90 fF (Q) and 1.09 fF (QB) of wiring, because QB's route to the gate of P1 is on metal1 across the P row while Q's is on local interconnect.
+
+## Drawn column misses its read of 0 at ss
+
+The column bench (benches/column.sp, extracted column) reads every cell right at tt, ff, sf and fs, and reads nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read is still 1 at codes 3 and 4, and codes 5 to 7 give no strobe at all, because the delay line's START (DSTART from goa5t_ctrl) closes 6.22 ns after the clock edge in the core's timing bench at ss, while code 3 already strobes at 5.05 ns and one step is about 0.64 ns. So no code both strobes and reads the 0, the calibration ends at code 7 as the core's would with CAL_ERR, and at code 7 no read is captured at all: 0 of 34 (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25). The read of 0 is slower than on the schematic. The likely cause is WE, which the deliberately weak MPW drives up in a read and which now carries about 20 fF of wire instead of 6 fF, so that N1 opens later and BLB rises later. With the schematic column the calibration at ss already picks code 4, the last code that strobes inside that window.
+
+This is not fixed. The fix is outside the layout: a stronger read pull-up on WE (MPW) sized for the extracted WE load, a DSTART window that covers codes 5 to 7 at ss, or a shorter cell. Note that the core inherits the same limit once column 15 is simulated from its extraction.
