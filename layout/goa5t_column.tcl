@@ -170,21 +170,21 @@ proc bitcell {} {
         set d0 [expr {$xc + $side * 0.135}]
         set gi [expr {$d0 + $side * $sd}]
         set go [expr {$gi + $side * $Lp}]
-        set ve [expr {$go + $side * 0.35}]
+        set ve [expr {$xc + $side * (max(0.895, abs($go - $xc) + $gap) + $cut + 0.06)}]
         rect pdiff [expr {min($d0, $gi)}] $prow [expr {max($d0, $gi)}] $ptop
         rect pfet [expr {min($gi, $go)}] $prow [expr {max($gi, $go)}] $ptop
         rect pdiff [expr {min($go, $ve)}] $prow [expr {max($go, $ve)}] $ptop
         set qa [expr {$gi - $side * $gap}]
         set qb [expr {$qa - $side * $cut}]
         rect pdc [expr {min($qa, $qb)}] [expr {$prow + 0.06}] [expr {max($qa, $qb)}] [expr {$ptop - 0.06}]
-        set va [expr {$go + $side * 0.12}]
+        set va [expr {$xc + $side * max(0.895, abs($go - $xc) + $gap)}]
         set vb [expr {$va + $side * $cut}]
         rect pdc [expr {min($va, $vb)}] [expr {$prow + 0.06}] [expr {max($va, $vb)}] [expr {$ptop - 0.06}]
         rect locali [expr {min($va, $vb)}] [expr {$prow - 0.02}] [expr {max($va, $vb)}] [expr {$height + 0.085}]
         rect mcon [expr {min($va, $vb)}] [expr {$height - 0.085}] [expr {max($va, $vb)}] [expr {$height + 0.085}]
 
         # gate contact above the row
-        set ca [expr {$go - $side * 0.05}]
+        set ca [expr {$xc + $side * 0.725}]
         set cb [expr {$ca - $side * $cut}]
         set cy [expr {$ptop + 0.235}]
         rect poly [expr {min($gi, $go)}] [expr {$prow - 0.13}] [expr {max($gi, $go)}] [expr {$cy + $cut + 0.08}]
@@ -209,7 +209,7 @@ proc bitcell {} {
     }
 
     # N-well, its tap and the VDD rail on the shared top edge
-    set pe [expr {0.135 + $sd + $Lp + 0.35 + 0.18}]
+    set pe [expr {max(0.895, 0.135 + $sd + $Lp + $gap) + $cut + 0.06 + 0.18}]
     rect nwell [expr {$xc - $pe}] [expr {$prow - 0.18}] [expr {$xc + $pe}] [expr {$height + 0.2}]
     rect nsd [expr {$xc - 0.205}] [expr {$height - 0.2}] [expr {$xc + 0.205}] [expr {$height + 0.2}]
     rect nsc [expr {$xc - 0.085}] [expr {$height - 0.085}] [expr {$xc + 0.085}] [expr {$height + 0.085}]
@@ -379,53 +379,57 @@ set yvdd [expr {$ytop - 1.5}]
 rect locali [expr {$vddw - 0.085}] [expr {$yvdd - 0.165}] [expr {$vddw + 0.085}] $ybot
 tap1 $vddw $yvdd
 tap1 $vdds $yvdd
-run1 [expr {$vddw - 0.01}] $vdds $yvdd
+run1 [expr {min($vddw - 0.01, $track(VDD))}] $vdds $yvdd
 via1at $track(VDD) $yvdd
 set weend $yweup
 
-# Standard cells: RD inverter, WRITE1B NAND, WEB AND with inverted DIN
+# Standard cells: RD inverter, WRITE1B NAND, WEB AND with inverted DIN.
+# Their pins line up with the tracks when the row starts at sx.
+set sx [expr {$xc - 1.55}]
 set srow [expr {$pads - 0.115 - 0.14 - 2.96 - 0.05}]
 set srow [expr {round($srow * 200.0) / 200.0}]
 rect nwell -0.1 [expr {$srow + 2.5}] [expr {$track(VSS) + 0.3}] $nwtop
 foreach {cell x} {inv_1 0 tapvpwrvgnd_1 1.38 nand2_1 1.84 and2b_1 3.22} {
     box values 0um 0um 0um 0um
-    getcell sky130_fd_sc_hd__$cell child 0 0 parent [format %.3fum $x] [format %.3fum $srow]
+    getcell sky130_fd_sc_hd__$cell child 0 0 parent [format %.3fum [expr {$sx + $x}]] [format %.3fum $srow]
 }
+rect metal1 [expr {min($track(VDD) - 0.16, $sx)}] [expr {$srow + 2.48}] [expr {max($track(VDD) + 0.16, $sx + 5.98)}] [expr {$srow + 2.96}]
+rect metal1 [expr {min($track(VSS) - 0.16, $sx)}] [expr {$srow - 0.24}] [expr {max($track(VSS) + 0.16, $sx + 5.98)}] [expr {$srow + 0.24}]
 via1at $track(VDD) [expr {$srow + 2.72}]
 via1at $track(VSS) $srow
 
 # RD in, RDB out
-rect mcon 0.4 [expr {$srow + 1.11}] 0.57 [expr {$srow + 1.28}]
-rect metal1 0.34 [expr {$srow + 1.045}] 0.63 [expr {$srow + 1.345}]
-set rdpin [list 0.34 [expr {$srow + 1.045}] 0.63 [expr {$srow + 1.345}]]
-rect mcon 0.8 [expr {$srow + 1.915}] 0.97 [expr {$srow + 2.085}]
-rect metal1 [expr {$track(RDB) - 0.16}] [expr {$srow + 1.855}] 1.03 [expr {$srow + 2.145}]
+rect mcon [expr {$sx + 0.4}] [expr {$srow + 1.11}] [expr {$sx + 0.57}] [expr {$srow + 1.28}]
+rect metal1 [expr {$sx + 0.34}] [expr {$srow + 1.045}] [expr {$sx + 0.63}] [expr {$srow + 1.345}]
+set rdpin [list [expr {$sx + 0.34}] [expr {$srow + 1.045}] [expr {$sx + 0.63}] [expr {$srow + 1.345}]]
+rect mcon [expr {$sx + 0.8}] [expr {$srow + 1.915}] [expr {$sx + 0.97}] [expr {$srow + 2.085}]
+rect metal1 [expr {$track(RDB) - 0.16}] [expr {$srow + 1.855}] [expr {$sx + 1.03}] [expr {$srow + 2.145}]
 via1at $track(RDB) [expr {$srow + 2.0}]
 set rdbend [expr {$srow + 2.0}]
 
 # DIN from the NAND's B to the AND's A_N
-rect mcon 2.015 [expr {$srow + 1.105}] 2.185 [expr {$srow + 1.275}]
-rect metal1 1.985 [expr {$srow + 0.45}] 2.215 [expr {$srow + 1.335}]
-rect metal1 1.985 [expr {$srow + 0.45}] 3.63 [expr {$srow + 0.68}]
-rect mcon 3.43 [expr {$srow + 0.815}] 3.6 [expr {$srow + 0.985}]
-rect metal1 3.4 [expr {$srow + 0.45}] 3.63 [expr {$srow + 1.045}]
-set dinpin [list 1.985 [expr {$srow + 0.45}] 3.63 [expr {$srow + 0.68}]]
+rect mcon [expr {$sx + 2.015}] [expr {$srow + 1.105}] [expr {$sx + 2.185}] [expr {$srow + 1.275}]
+rect metal1 [expr {$sx + 1.985}] [expr {$srow + 0.45}] [expr {$sx + 2.215}] [expr {$srow + 1.335}]
+rect metal1 [expr {$sx + 1.985}] [expr {$srow + 0.45}] [expr {$sx + 3.63}] [expr {$srow + 0.68}]
+rect mcon [expr {$sx + 3.43}] [expr {$srow + 0.815}] [expr {$sx + 3.6}] [expr {$srow + 0.985}]
+rect metal1 [expr {$sx + 3.4}] [expr {$srow + 0.45}] [expr {$sx + 3.63}] [expr {$srow + 1.045}]
+set dinpin [list [expr {$sx + 1.985}] [expr {$srow + 0.45}] [expr {$sx + 3.63}] [expr {$srow + 0.68}]]
 
 # WR from the NAND's A to the AND's B
-rect mcon 2.865 [expr {$srow + 1.115}] 3.035 [expr {$srow + 1.285}]
-rect metal1 2.835 [expr {$srow + 1.055}] 3.065 [expr {$srow + 1.93}]
-rect metal1 2.835 [expr {$srow + 1.67}] 5.1 [expr {$srow + 1.93}]
-rect mcon 4.865 [expr {$srow + 1.715}] 5.035 [expr {$srow + 1.885}]
-set wrpin [list 2.835 [expr {$srow + 1.67}] 5.1 [expr {$srow + 1.93}]]
+rect mcon [expr {$sx + 2.865}] [expr {$srow + 1.115}] [expr {$sx + 3.035}] [expr {$srow + 1.285}]
+rect metal1 [expr {$sx + 2.835}] [expr {$srow + 1.055}] [expr {$sx + 3.065}] [expr {$srow + 1.93}]
+rect metal1 [expr {$sx + 2.835}] [expr {$srow + 1.67}] [expr {$sx + 5.1}] [expr {$srow + 1.93}]
+rect mcon [expr {$sx + 4.865}] [expr {$srow + 1.715}] [expr {$sx + 5.035}] [expr {$srow + 1.885}]
+set wrpin [list [expr {$sx + 2.835}] [expr {$srow + 1.67}] [expr {$sx + 5.1}] [expr {$srow + 1.93}]]
 
 # WRITE1B up to the write driver
-rect mcon 2.375 [expr {$srow + 2.115}] 2.545 [expr {$srow + 2.285}]
+rect mcon [expr {$sx + 2.375}] [expr {$srow + 2.115}] [expr {$sx + 2.545}] [expr {$srow + 2.285}]
 rect metal1 [expr {$track(W1B) - 0.16}] [expr {$srow + 2.07}] [expr {$track(W1B) + 0.16}] [expr {$srow + 2.33}]
 via1at $track(W1B) [expr {$srow + 2.2}]
 set w1bstart [expr {$srow + 2.2}]
 
 # WEB from the AND up the right side and over to its track
-set xweb 5.72
+set xweb [expr {$sx + 5.72}]
 rect mcon [expr {$xweb - 0.085}] [expr {$srow + 2.115}] [expr {$xweb + 0.085}] [expr {$srow + 2.285}]
 rect metal1 [expr {$xweb - 0.16}] [expr {$srow + 2.07}] [expr {$xweb + 0.16}] [expr {$srow + 2.33}]
 via1at $xweb [expr {$srow + 2.2}]
