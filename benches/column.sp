@@ -10,10 +10,12 @@ goa5t drawn column alone, written and read with the core's timing
 *   34 to 49  write 0 to rows 0 to 15
 *   50 to 65  read rows 0 to 15
 *   66, 67    write 1 to row 15, read it against 15 zeros
+* Every cell is written before it is first read, so no .ic is needed.
 .param period=20n start=5n edge=0.1n
 
-* Edges after the clock, from the core's timing bench at ss (1.62 V, 0 C),
-* the slowest corner, so every window is as long as the core's or longer.
+* Edges after the clock, measured on the core's timing bench (schematic) at
+* ss, 1.62 V and 0 C, the slowest corner, so every window is as long as the
+* core's or longer.
 * The strobe is not scheduled: the delay line makes it at each corner from
 * a start pulse that, after its buffer, opens and closes with the core's at ss.
 .param rd_on=1.12n rd_off=8.07n wr_on=1.04n wr_off=5.56n
