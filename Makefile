@@ -34,7 +34,7 @@ runner-test: logic
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist generated-check logic-test measure-test runner-test
+test: netlist layout generated-check logic-test measure-test runner-test column-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \
@@ -49,3 +49,4 @@ clean:
 
 include mk/logic.mk
 include mk/records.mk
+include mk/layout.mk

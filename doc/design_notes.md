@@ -112,3 +112,23 @@ The whole pattern is kept, as the design review's fix for a march that cannot fi
 ## Worst-of picks fed by a failed measure
 
 The idle-row picks of the disturb bench, the low-node picks of the hammer bench and the held-read pick of the held-clock bench each folded a fresh `meas` or `let` result into a running maximum or minimum. In ngspice a failed `meas` or `let` leaves the vector with its old value, so a missing node or a time outside the run would have repeated the previous cell's figure and still printed a plausible worst. signoff voids such a run when the failed name is used again, but the project's own checks did not. The picks now go through one control script, benches/worst.ctl, which drops its input and its result before each fold, so a missing value leaves the worst undefined and its figure unprinted. The decks drop their measured values after each fold for the same reason. The march access measurement (benches/march_access.ctl) and the delay steps (benches/delay_steps.inc) moved into their own files, so the tests in tests/cases/ run the very same lines. Note that ngspice's `a > b ? a : b` does not give the larger value, and that `c` and `e` are predefined constants, so neither is used in the picks.
+
+## Wire loads of the drawn column against the estimates
+
+The drawn column (layout/goa5t_column.tcl, `make layout`) is 69.84 um tall for its 16 cells, because the cell is 4.365 um high and 3.12 um wide, so its vertical lines are about 75 % longer than the 40 um that goa5t_colwire assumes. Extraction with `signoff extract signoff/goa5t_column.toml goa5t_column` (Magic, capacitance only, 2026-12-25) gives these wiring capacitances:
+
+| Net | goa5t_colwire estimate | Extracted wiring |
+|---|---|---|
+| BLB | 6 fF | 15.1 fF |
+| WE | 6 fF | 20.2 fF |
+| WEB | 6 fF | 20.7 fF |
+| WL, one column | 0.6 fF | 0.83 to 0.91 fF |
+| BL, inside the column | 2 fF (run to the readout) | 1.4 fF |
+
+In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, and 12.3 of its 19.4 fF were coupling to those two lines. WE rises during every read while BLB floats, so that coupling also lifted BLB in a read of 1. BLB now runs alone on metal3, and WE and WEB sit 0.8 um either side of it on metal2, which leaves 2.9 fF of coupling. The junctions move the other way: the BLB contact of N3 is shared by two mirrored rows, so each N3 source has 0.28 um2 and 2.28 um against 0.58 um2 and 4.58 um in the schematic, and the shared X diffusion of N1 and N2 gives each 0.14 um2 and 1.28 um against 0.29 um2 and 2.58 um. The sign-off LVS does not compare junction areas, so these extracted values are the ones simulated. The storage nodes carry 0.90 fF (Q) and 1.09 fF (QB) of wiring, because QB's route to the gate of P1 is on metal1 across the P row while Q's is on local interconnect.
+
+## Drawn column misses its read of 0 at ss
+
+The column bench (benches/column.sp, extracted column) reads every cell right at tt, ff, sf and fs, and reads nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read is still 1 at codes 3 and 4, and codes 5 to 7 give no strobe at all, because the delay line's START (DSTART from goa5t_ctrl) closes 6.22 ns after the clock edge in the core's timing bench at ss, while code 3 already strobes at 5.05 ns and one step is about 0.64 ns. So no code both strobes and reads the 0, the calibration ends at code 7 as the core's would with CAL_ERR, and at code 7 no read is captured at all: 0 of 34 (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25). The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which now carries about 20 fF of wire instead of 6 fF, so that N1 opens later and BLB rises later. A scratch run of the same bench at ss on the extraction with every capacitor on WE deleted, the rest unchanged (2026-12-25, 389 s of CPU), read 34 of 34 with first passing code 3 and calibrated code 4, as the schematic column does. With the schematic column the calibration at ss already picks code 4, the last code that strobes inside that window.
+
+This is not fixed. The fix is outside the layout: a stronger read pull-up on WE (MPW) sized for the extracted WE load, a DSTART window that covers codes 5 to 7 at ss, or a shorter cell. Note that the core inherits the same limit once column 15 is simulated from its extraction.
