@@ -7,11 +7,14 @@ goa5t march with start-up calibration
 * earliest code and is the hardest start for the calibration.
 .include $ROOT/benches/core_ic_zero.inc
 
-* maximum time step (50 ps for the convergence check) and clock period
-.param maxstep=2n period=20n
+* Maximum time step (50 ps for the convergence check), clock period and
+* run length. xtrtol serves the step-control record in the design notes,
+* where 0 leaves ngspice's own choice.
+.param maxstep=2n period=20n cycles=825 xtrtol=0
 .csparam maxstep={maxstep}
 .csparam period={period}
-.csparam tstop={825*period}
+.csparam tstop={cycles*period}
+.csparam xtrtol={xtrtol}
 
 * supply and clock
 vsupply vdd 0 {vdd}
@@ -76,6 +79,9 @@ xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+if xtrtol > 0
+  set xtrtol = $&xtrtol
+end
 save clk mark1 mark2 finish q7 q6 q5 q4 q3 q2 q1 q0 ce wen xcore.strb
 let half = 0.5*vdd_level
 

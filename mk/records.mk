@@ -3,7 +3,7 @@
 RECORDS := build/records
 SIM     := signoff sim signoff/goa5t.toml
 
-.PHONY: converge march-1mhz
+.PHONY: converge march-step march-1mhz
 
 # whole-core benches at the default step and at 50 ps, at tt
 converge: netlist logic
@@ -17,3 +17,9 @@ converge: netlist logic
 march-1mhz: netlist logic
 	@mkdir -p $(RECORDS)
 	$(SIM) march --corner tt --at period=1u | tee $(RECORDS)/march_1mhz.txt
+
+# the first 55 cycles of the march at tt under the step controls of the record
+march-step: netlist logic
+	@mkdir -p $(RECORDS)
+	$(SIM) march --corner tt --at cycles=55 --at xtrtol=0,2,7 | tee $(RECORDS)/march_step.txt
+	$(SIM) march --corner tt --at cycles=55 --at maxstep=50p | tee $(RECORDS)/march_step_50p.txt

@@ -96,18 +96,32 @@ In the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, cut off by a resta
 
 The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI runs on a clean clone of commits 2ecd9f6 and c4ffb89 (2026-12-25) its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
 
-## The march does not fit 20 minutes on one thread
+## The march costs more than its CPU budget
 
-The design review asks for the whole-core march to run within 20 minutes of CPU at one corner on one thread (finding R9). It does not. The CPU time was measured first on a short run: the march deck that `signoff run` generated at tt was copied to a scratch folder, its transient cut to 405 ns (20 cycles) and to 1 ns (reading the netlist and finding the operating point only), and each run timed with `/usr/bin/time` (ngspice 45, KLU, one thread, schematic, 2026-12-25, with the sign-off run using the other cores):
+The design review asks for the whole-core march to fit 20 minutes of CPU at one corner on one thread (finding R9), and a later review set 45 minutes at tt as the target. Neither is met. An earlier version of this note measured 176 s of set-up and 10.8 s a cycle on a 20-cycle cut and scaled it to 61 minutes. That set-up figure was wrong. The log of a cut run (`rusage all`, 2026-12-25, one thread, KLU, under the load of other runs) splits the set-up into 165 to 178 s of subcircuit and parameter expansion of the kit's models and about 50 s of parsing, and the operating point itself is quick. So the set-up is a few percent of the march, and the transient is the rest.
 
-| Run | User CPU (s) |
-|---|---|
-| set-up and operating point only (1 ns) | 176 |
-| set-up and 20 cycles (405 ns) | 392 |
+The cost sits in the active cycles. The same log gives 4712 time points and 28,669 Newton iterations for the first 400 ns (20 cycles), about six iterations a point at 8 to 10 ms each, most of it in device evaluation. ngspice lowers trtol to 1 by itself when XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices"), so the march has always run at trtol 1.
 
-So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
+The march was rebuilt to cut what tests nothing (benches/goa5t_march.sv):
+- every cell starts at 0 from a `.ic` on every Q and QB (benches/core_ic_zero.inc, written by benches/gen_core_ic.tcl), because the operating point had left 72 of 256 cells at tt with Q near QB and had decided the content at sf. All zeros is the hardest start for the calibration, because column-mates holding 0 lift BLB through their off N3 while word 31 is read, so word 31 passes at its earliest code,
+- the checkerboard starts as soon as CAL_DONE rises, with no padding to a fixed cycle,
+- a sweep step switches the override code together with a read that follows a write, so the code reaches the delay line during the write and no idle cycle is needed, and two idle cycles remain only where a result must be judged before the next step,
+- the step may grow to 2 ns between edges, and `bypass` skips the devices that do not move.
 
-The whole pattern is kept, as the design review's fix for a march that cannot fit requires (finding R9): calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
+This brings the march at tt from about 320 cycles (104 of them idle) to 225 (6 idle). Writes before the sweep reads are kept, because the calibration writes before each trial read and the logic bench's decay case holds the march to the same rule. A march at tt with this pattern on the core of commit 68ee9b4 took 66 minutes of CPU (`signoff sim signoff/goa5t.toml march --corner tt`, 2026-12-25, one thread, sampled every 20 s, with five to nine other simulations on the eight cores) and read 512 of 512 bits with code 3. In the earlier CI runs it took 85 to 98 minutes.
+
+Three attempts to cut the cost per time point were measured on a 55-cycle cut of the march deck at tt (reset, calibration, checkerboard writes and the reads of words 0 to 7; scratch copies of the deck that `signoff sim` wrote at commit 5c9e1f2, each run alone under `/usr/bin/time`, 2026-12-25):
+
+| Settings | CPU (s) | Time points | Calibrated code | t_access_ns |
+|---|---|---|---|---|
+| trtol 1 (forced), steps up to 2 ns, bypass (kept) | 961 | 16,286 | 2 | 3.018, 3.040 |
+| the same with steps up to 50 ps (reference) | 1317 | 29,413 | 2 | 3.015, 3.042 |
+| `set xtrtol=2` | 765 | 11,045 | 3 | 3.456, 3.473 |
+| `set xtrtol=7` | 510 | 5,353 | 3 | 3.503, 3.521 |
+| `abstol=1e-10` | 901 | 15,976 | 3 | 3.440, 3.462 |
+| `abstol=1e-10 vntol=1e-5` | 907 | 16,277 | 2 | 3.016, 3.037 |
+
+At tt the read of word 31 at code 1 sits within a few picoseconds of its strobe, so any loosening of the truncation or current tolerance flips that one calibration read and moves the calibrated code by a step. The kept settings agree with the 50 ps reference in the calibration and within 0.1 % in access time. The only option that kept the code saves 6 %, which is not worth the looser current tolerance. The march therefore stays at about 66 minutes of CPU at tt, and CI's wall time follows the march at its slowest corner. Both targets stay open on the pending list. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
 
 ## Worst-of picks fed by a failed measure
 
