@@ -16,18 +16,23 @@ vwen wen_source 0 pwl(0 {vdd} 7n {vdd} '7n+e' 0 27n 0 '27n+e' {vdd} 47n {vdd} '4
 + 67n 0 '67n+e' {vdd} 87n {vdd} '87n+e' 0)
 vaddress address_source 0 pwl(0 {vdd} 67n {vdd} '67n+e' 0)
 vdata data_source 0 pwl(0 0 27n 0 '27n+e' {vdd})
-vcode code_source 0 {vdd}
+* strobe code, 3 unless set; the column bench takes its windows from code 7 at ss
+.param code=3
+vcode2 code2_source 0 {vdd*floor(code/4)}
+vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
 
 * input buffers
 xbce ce_source 0 0 vdd vdd ce sky130_fd_sc_hd__buf_1
 xbwen wen_source 0 0 vdd vdd wen sky130_fd_sc_hd__buf_1
 xbaddress address_source 0 0 vdd vdd address sky130_fd_sc_hd__buf_2
 xbdata data_source 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
-xbcode1 code_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xbcode0 code_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
+xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
+xbcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
+xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 
 xcore clk ce wen address address address address address
-+ data data data data data data data data 0 code1 code0
++ data data data data data data data data code2 code1 code0
 + q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
 
 * output loads
@@ -41,7 +46,7 @@ xload0 q0 0 0 vdd vdd qb0 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk q7 q0 xcore.wl15 xcore.wl0 xcore.wl7 xcore.rd1 xcore.wr1 xcore.rd0 xcore.wr0
+save xcore.dstart xcore.den clk q7 q0 xcore.wl15 xcore.wl0 xcore.wl7 xcore.rd1 xcore.wr1 xcore.rd0 xcore.wr0
 + xcore.xcol15.rdb xcore.xcol0.rdb xcore.we15 xcore.web15 xcore.we0 xcore.web0 xcore.strb xcore.all
 echo "timing: seven cycles of the core"
 run
@@ -139,5 +144,32 @@ let read1_pct = q7_c3/vdd_level*100
 echo "read1_pct = $&read1_pct"
 let read1_pct = q0_c5/vdd_level*100
 echo "read1_pct = $&read1_pct"
+* windows of the write in cycle 0 and the read in cycle 1, after their
+* edges, as the column bench takes them
+meas tran edge_c0 when v(clk)=half rise=1
+meas tran edge_c1 when v(clk)=half rise=2
+meas tran write_wr_on when v(xcore.wr1)=half rise=1 td=5n
+meas tran write_wr_off when v(xcore.wr1)=half fall=1 td=5n
+meas tran write_wl_on when v(xcore.wl15)=half rise=1 td=5n
+meas tran write_wl_off when v(xcore.wl15)=half fall=1 td=5n
+meas tran read_rd_on when v(xcore.rd1)=half rise=1 td=25n
+meas tran read_rd_off when v(xcore.rd1)=half fall=1 td=25n
+meas tran read_wl_on when v(xcore.wl15)=half rise=1 td=25n
+meas tran read_wl_off when v(xcore.wl15)=half fall=1 td=25n
+meas tran read_start_on when v(xcore.dstart)=half rise=1 td=25n
+meas tran read_start_off when v(xcore.dstart)=half fall=1 td=25n
+meas tran read_enable_on when v(xcore.den)=half rise=1 td=25n
+meas tran read_enable_off when v(xcore.den)=half fall=1 td=25n
+meas tran read_all_on when v(xcore.all)=half rise=1 td=25n
+meas tran read_all_off when v(xcore.all)=half fall=1 td=25n
+meas tran read_strobe when v(xcore.strb)=half rise=1 td=25n
+foreach name write_wr_on write_wr_off write_wl_on write_wl_off
+  let window_ns = ($name - edge_c0)*1e9
+  echo "window_$name = $&window_ns"
+end
+foreach name read_rd_on read_rd_off read_wl_on read_wl_off read_start_on read_start_off read_enable_on read_enable_off read_all_on read_all_off read_strobe
+  let window_ns = ($name - edge_c1)*1e9
+  echo "window_$name = $&window_ns"
+end
 .endc
 .end

@@ -111,15 +111,19 @@ Findings of the first review
      - The clamp-to-wordline gap is smallest at sf and at ff with 1.98 V and
        0 C, and the march only shows a full flip.
      - Moderate
-     - WLEN starts from the clamp gate sensed at the far column.
-     - timing bench clamp_margin_ns, ctrl bench at every corner and at ff,
-       1.98 V, 0 C
+     - WLEN starts from a replica of the clamp gate inside goa5t_ctrl, not
+       from the far column itself, because sensing column 15 would add a
+       port and a wire across the array while the replica already holds the
+       gap at every corner.
+     - timing bench clamp_margin_ns, which senses the clamp gate of column
+       15 and of column 0, at every corner and at ff, 1.98 V, 0 C
    * - R13
      - The X reset of 16 wordlines draws about 58 uA at 50 MHz, more than its
        budget.
      - Moderate
      - 60 uA budget, taken from the reserve.
-     - power bench at tt
+     - power bench at tt, as one figure for the whole core. The split by
+       branch is not built (pending)
    * - R14
      - A drawn column judged only in the models configuration gets no DRC,
        LVS or extraction.
@@ -202,3 +206,82 @@ Cases of the second reading
        current are added to the figures the rows judge.
      - not built yet, because the flow that gives its power is not built
        (pending)
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first landed circuit, the whole core on the schematic, was reviewed by
+reading its netlists, benches and records and by rerunning short benches and
+single devices at one corner, with a profile of the march on cut copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The retention bench printed a cell only when its high node stood more
+       than half the supply above its low node, so a flipped cell dropped
+       out of hold_low and hold_high.
+     - Serious
+     - Every cell of every sample prints both figures, and the lost cells
+       are counted.
+     - retention bench, row retention_lost (0 cells), and the tests of the
+       count
+   * - L2
+     - Hidden self-refresh was given up on the premise that the off pfet's
+       leakage does not move with channel length.
+     - Serious
+     - P1, P2, N1, N2 and N3 sized again over the kit's bins, with N3's
+       leakage held against N1's.
+     - leakage bench at every corner, 0 C and 70 C (rows self_refresh and
+       the N3 leakage row), retention, disturb and hammer benches
+   * - L3
+     - The march started from the content that the operating point left,
+       and at sf that content moved the calibrated code.
+     - Serious
+     - A `.ic` on every Q and QB. The march starts from all zeros, the
+       hardest start for the calibration.
+     - march at every corner. The held-clock, standby, power and timing
+       benches start from set contents too
+   * - L4
+     - The whole-core march was too slow for CI to grow, and its CPU time
+       was misread.
+     - Serious
+     - No padding or idle cycles between sweep steps, steps up to 2 ns
+       with bypass, standby taken from a set checkerboard, the held-clock
+       bench started from a set content. The smallest STRB peak is a row.
+     - row strobe_peak, `make converge` and `make march-step` (step
+       control against 50 ps). The march still takes about 66 minutes of
+       CPU at tt, over its 45-minute target (pending)
+   * - L5
+     - The strobe delay line does not track the read path over supply.
+     - Serious
+     - A bias that follows the BLB follower ceiling.
+     - not built (pending, supply-drift)
+   * - L6
+     - The standby and active rows judged less than the whole macro, and
+       the standby current was taken while the low nodes still relaxed.
+     - Moderate
+     - Standby taken from a set checkerboard after three idle edges, with
+       gmin at 1e-15 S and its drift over the last microsecond printed.
+       The periphery wire estimates (goa5t_periwire) are part of the core.
+     - rows standby, standby_settled and active. goa5t_cal's current is
+       still missing (pending, cal-current)
+   * - L7
+     - The read-0 disturb margin was thin and unsampled.
+     - Serious
+     - Disturb bench over 40 fixed-seed mismatch samples at ff and sf.
+     - disturb bench with its sampled row
+   * - L8
+     - Checks could be fooled: a must-fail case refused for any error, no
+       must-fail reset case, no known answer for the access arithmetic.
+     - Moderate
+     - Must-fail cases name the reason they must fail for, a reset case
+       that must fail, known-answer decks for the access, strobe peak,
+       delay step and worst-of picks.
+     - `make logic-test measure-test runner-test`

@@ -129,12 +129,21 @@ The project's own tests take a few seconds and can be run alone:
 |---|---|
 | generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
-| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp, and the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes |
+| column-test | the column bench's read count (benches/column_reads.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
 
 A case that must fail names the reason it must be refused for (`must_fail REASON`, a regular expression that the runner's message must match), so a simulation that never ran or a garbled deck is never taken for the expected fault.
 
 CI (`.ci/run`) installs its packages and calls `make test`.
+
+Runs too long for CI are make targets that leave their output in build/records:
+
+| Target | Run |
+|---|---|
+| converge | march, power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
+| march-step | the first 55 cycles of the march at tt with ngspice's own trtol, with xtrtol 2 and 7, and with 50 ps steps |
+| march-1mhz | the march at tt with a 1 MHz clock |
 
 ## Layout of the repository
 
