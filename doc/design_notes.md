@@ -143,6 +143,7 @@ In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, 
 
 ## Drawn column misses its read of 0 at ss
 
-The column bench (benches/column.sp, extracted column) reads every cell right at tt, ff, sf and fs, and reads nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read is still 1 at codes 3 and 4, and codes 5 to 7 give no strobe at all, because the delay line's START (DSTART from goa5t_ctrl) closes 6.22 ns after the clock edge in the core's timing bench at ss, while code 3 already strobes at 5.05 ns and one step is about 0.64 ns. So no code both strobes and reads the 0, the calibration ends at code 7 as the core's would with CAL_ERR, and at code 7 no read is captured at all: 0 of 34 (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25). The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which now carries about 20 fF of wire instead of 6 fF, so that N1 opens later and BLB rises later. A scratch run of the same bench at ss on the extraction with every capacitor on WE deleted, the rest unchanged (2026-12-25, 389 s of CPU), read 34 of 34 with first passing code 3 and calibrated code 4, as the schematic column does. With the schematic column the calibration at ss already picks code 4, the last code that strobes inside that window.
+The first column bench (benches/column.sp, extracted column) read every cell right at tt, ff, sf and fs, and nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read was still 1 at codes 3 and 4, and codes 5 to 7 gave no strobe at all, so the bench's calibration ended at code 7 and 0 of 34 reads came out right (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25).
 
-This is not fixed. The fix is outside the layout: a stronger read pull-up on WE (MPW) sized for the extracted WE load, a DSTART window that covers codes 5 to 7 at ss, or a shorter cell. Note that the core inherits the same limit once column 15 is simulated from its extraction.
+The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which carries about 20 fF of wire instead of 6 fF. A scratch run of the same bench at ss with every capacitor on WE deleted from the extraction read 34 of 34. The missing strobes, though, came from the bench. Its windows were copied from the core's timing bench at code 3, so START closed 6.1 ns after the clock edge, before the strobes of codes 5 to 7. The core holds a read open until its own strobe has fired, so it has no such limit. The bench now takes its windows from the core at code 7 at ss, which the timing bench prints (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`: strobe 8.57 ns, START closing at 9.83 ns, the X reset ending at 15.84 ns). With those windows the column at ss calibrates to code 6 and reads 34 of 34 (same command, 2026-12-25, commit 93d0a52, 393 s of CPU).
+
