@@ -91,10 +91,12 @@ The bench now runs with trtol = 1, which keeps the steps small wherever a node m
 ## Held-clock bench stuck on its operating point at sf
 
 In the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, cut off by a restart of the machine before its end) the held-clock bench finished at tt, ss, ff and fs (128 of 128 bits each) but was still running at sf after 65 minutes of CPU, and an earlier `signoff sim` at sf was stopped after 32 minutes. Its log showed the operating point failing: under KLU, dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. Scratch copies of the sf deck cut to 20 ns (2026-12-25, schematic, run with the initialisation file that `signoff sim` writes) separated the cause: with KLU the same fallbacks started again; with SPARSE, dynamic gmin stepping found the operating point and the 20 ns ran in 17 s; with KLU and a nodeset on every cell (Q low, QB high) it ran in 44 s. The operating point of a core with 256 undriven storage node pairs is a numerical problem for KLU at this corner, not a fault of the circuit. In the final CI run (commit c4ffb89) the march and standby benches, which use KLU, found theirs at sf by dynamic gmin stepping; the standby bench had needed the transient fallback at sf in the sign-off run (next section), so KLU's operating point at sf is fragile in those benches too, and only the held-clock bench has been moved off KLU. The bench now uses SPARSE, which costs about 1.6 times the CPU of KLU in the transient, and keeps the core free of nodesets. With SPARSE, `signoff sim` at sf read back 128 of 128 bits, and the final CI run on a clean clone of 2026-12-25 (commit c4ffb89) read back 128 of 128 at every corner, each corner taking 19 to 21 minutes of wall time.
+ The bench has since been rebuilt to start from a set content (benches/core_ic_word1.inc: word 1 holds 0xFF and every other word 0x00), so its 16 write cycles are gone, and it is back on KLU with bypass and steps of up to 20 ns while the clock is held. Its operating point is then constrained at every cell. At tt it read back 128 of 128 bits in 402 s of CPU (`signoff sim signoff/goa5t.toml clockheld --corner tt`, commit 55f2fa9).
 
 ## Low nodes rise in standby at sf
 
 The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI runs on a clean clone of commits 2ecd9f6 and c4ffb89 (2026-12-25) its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
+ The bench has since been rebuilt. It no longer writes the checkerboard through 32 cycles and measures while the low nodes relax from below ground. It sets the checkerboard on every cell with a `.ic` (benches/core_ic_checker.inc), clocks three idle edges to settle the input flops, stops the clock, and lets the step grow to 50 ns. It takes the current over the last 0.5 us with gmin at 1e-15 S, and prints its change from the 0.5 us before as `standby_drift_pct` (row standby_settled, at most 1 %). At sf the drift was 0.34 % and the current 0.033 uA, at ff 0.0055 % and 0.928 uA (`signoff sim signoff/goa5t.toml standby --corner sf` and `--corner ff`, the deck of commit 55f2fa9 on the core of commit a7caafd, which lacks only the periphery wire capacitors). The bench now takes about 2 minutes of CPU instead of 14.5.
 
 ## The march costs more than its CPU budget
 
@@ -108,7 +110,7 @@ The march was rebuilt to cut what tests nothing (benches/goa5t_march.sv):
 - a sweep step switches the override code together with a read that follows a write, so the code reaches the delay line during the write and no idle cycle is needed, and two idle cycles remain only where a result must be judged before the next step,
 - the step may grow to 2 ns between edges, and `bypass` skips the devices that do not move.
 
-This brings the march at tt from about 320 cycles (104 of them idle) to 225 (6 idle). Writes before the sweep reads are kept, because the calibration writes before each trial read and the logic bench's decay case holds the march to the same rule. A march at tt with this pattern on the core of commit 68ee9b4 took 66 minutes of CPU (`signoff sim signoff/goa5t.toml march --corner tt`, 2026-12-25, one thread, sampled every 20 s, with five to nine other simulations on the eight cores) and read 512 of 512 bits with code 3. In the earlier CI runs it took 85 to 98 minutes.
+This brings the march at tt from about 320 cycles (104 of them idle) to 225 (6 idle). Writes before the sweep reads are kept, because the calibration writes before each trial read and the logic bench's decay case holds the march to the same rule. A march at tt with this pattern (commit 78e354c) took 66 minutes of CPU (`signoff sim signoff/goa5t.toml march --corner tt`, 2026-12-25, one thread, sampled every 20 s, with five to nine other simulations on the eight cores) and read 512 of 512 bits with code 3. In the earlier CI runs it took 85 to 98 minutes.
 
 Three attempts to cut the cost per time point were measured on a 55-cycle cut of the march deck at tt (reset, calibration, checkerboard writes and the reads of words 0 to 7; scratch copies of the deck that `signoff sim` wrote at commit 5c9e1f2, each run alone under `/usr/bin/time`, 2026-12-25):
 
@@ -122,6 +124,18 @@ Three attempts to cut the cost per time point were measured on a 55-cycle cut of
 | `abstol=1e-10 vntol=1e-5` | 907 | 16,277 | 2 | 3.016, 3.037 |
 
 At tt the read of word 31 at code 1 sits within a few picoseconds of its strobe, so any loosening of the truncation or current tolerance flips that one calibration read and moves the calibrated code by a step. The kept settings agree with the 50 ps reference in the calibration and within 0.1 % in access time. The only option that kept the code saves 6 %, which is not worth the looser current tolerance. The march therefore stays at about 66 minutes of CPU at tt, and CI's wall time follows the march at its slowest corner. Both targets stay open on the pending list. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
+
+## Step control of the whole-core benches
+
+Every whole-core bench was run at tt with its own step control and again with steps of at most 50 ps (`make converge` runs the same pairs; the runs below were started one by one with `signoff sim` on 2026-12-25, schematic). The timing bench already runs with 50 ps steps.
+
+| Bench, commit | Own step control | Result | With 50 ps steps | CPU, own and 50 ps |
+|---|---|---|---|---|
+| power, a7caafd | up to 2 ns, bypass | 228.15 uA | 227.05 uA (0.5 % apart) | not timed |
+| standby, 55f2fa9 | up to 50 ns after the last edge | 0.0077374 uA | 0.0077034 uA (0.4 % apart) | 133 s and 1206 s |
+| clockheld, 55f2fa9 | up to 20 ns, trtol 1, bypass | 128 bits, 100 % | 128 bits, 99.9999 % | 402 s and 5332 s |
+
+The march is in the section before.
 
 ## Worst-of picks fed by a failed measure
 
@@ -145,5 +159,5 @@ In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, 
 
 The first column bench (benches/column.sp, extracted column) read every cell right at tt, ff, sf and fs, and nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read was still 1 at codes 3 and 4, and codes 5 to 7 gave no strobe at all, so the bench's calibration ended at code 7 and 0 of 34 reads came out right (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25).
 
-The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which carries about 20 fF of wire instead of 6 fF. A scratch run of the same bench at ss with every capacitor on WE deleted from the extraction read 34 of 34. The missing strobes, though, came from the bench. Its windows were copied from the core's timing bench at code 3, so START closed 6.1 ns after the clock edge, before the strobes of codes 5 to 7. The core holds a read open until its own strobe has fired, so it has no such limit. The bench now takes its windows from the core at code 7 at ss, which the timing bench prints (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`: strobe 8.57 ns, START closing at 9.83 ns, the X reset ending at 15.84 ns). With those windows the column at ss calibrates to code 6 and reads 34 of 34 (same command, 2026-12-25, commit 93d0a52, 393 s of CPU).
+The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which carries about 20 fF of wire instead of 6 fF. A scratch run of the same bench at ss with every capacitor on WE deleted from the extraction read 34 of 34. The missing strobes, though, came from the bench. Its windows were copied from the core's timing bench at code 3, so START closed 6.1 ns after the clock edge, before the strobes of codes 5 to 7. The core holds a read open until its own strobe has fired, so it has no such limit. The bench now takes its windows from the core at code 7 at ss, which the timing bench prints (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`: strobe 8.57 ns, START closing at 9.83 ns, the X reset ending at 15.84 ns). With those windows the column at ss calibrates to code 6 and reads 34 of 34 (same command, 2026-12-25, commit f85fef4, 318 s of CPU).
 
