@@ -39,19 +39,24 @@ vall sall 0 pulse(0 {vdd} 9n 0.1n 0.1n 1.9n 20n)
 
 .ic v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
 .tran 10p 40n
-.save v(wl0) v(blb) v(bl)
+.save v(wl0) v(blb) v(bl) v(xcol.xc0.q) v(xcol.xc0.qb)
 
 .control
 run
 
-* Time BLB to the evaluate threshold and BL to half the supply
+* Time the write of 0, from WL0 up to Q crossing QB
 let half = vdd / 2
+meas tran t_wl_write when v(wl0)=$&half rise=1
+meas tran t_flip when v(xcol.xc0.q)=v(xcol.xc0.qb) fall=1
+let t_write_ns = (t_flip - t_wl_write) * 1e9
+
+* Time BLB to the evaluate threshold and BL to half the supply
 meas tran t_wl when v(wl0)=$&half rise=1 td=20n
 meas tran t_blb when v(blb)=0.45 rise=1 td=20n
 meas tran t_bl when v(bl)=$&half fall=1 td=20n
 meas tran blb_peak max v(blb) from=20n to=28n
 let t_blb_ns = (t_blb - t_wl) * 1e9
 let t_bl_ns = (t_bl - t_wl) * 1e9
-print blb_peak t_blb_ns t_bl_ns
+print t_write_ns blb_peak t_blb_ns t_bl_ns
 .endc
 .end

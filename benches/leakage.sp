@@ -14,6 +14,20 @@ vblb blb 0 0
 * Hold the low node at 10% of the supply, X left free
 vlowq xq.q 0 {0.1*vdd}
 vlowqb xqb.qb 0 {0.1*vdd}
+
+* Off currents of N1 and N3 at one bias: gate, source and body at ground,
+* drain at the supply. No other channel of these cells reaches the measuring
+* sources, because every other path into them has no drain bias.
+xdriver wl we web blbdriver vdd 0 goa5t_bitcell
+vdriverx xdriver.x 0 0
+vdriverq xdriver.q 0 0
+vdriverqb xdriver.qb 0 {vdd}
+vdriverblb blbdriver 0 0
+xaccess wl we web blbaccess vdd 0 goa5t_bitcell
+vaccessx xaccess.x 0 {vdd}
+vaccessq xaccess.q 0 {vdd}
+vaccessqb xaccess.qb 0 {vdd}
+vaccessblb blbaccess 0 0
 .csparam vdd={vdd}
 
 .control
@@ -35,5 +49,11 @@ let i_pull_up = i(vlowqb) + i_pull_down
 let ratio = i_pull_down / i_pull_up
 let x_mv = 1000 * v(xqb.x)
 print i_pull_down i_pull_up ratio x_mv
+
+echo "N3 against the driver"
+let i_n1_off = i(vdriverx)
+let i_n3_off = i(vaccessblb)
+let n3_over_n1 = i_n3_off / i_n1_off
+print i_n1_off i_n3_off n3_over_n1
 .endc
 .end

@@ -55,153 +55,29 @@ xload bl 0 0 vdd vdd blout sky130_fd_sc_hd__inv_1
 .control
 op
 
-* Print a cell only if it kept its state, so that a transient operating point
-* left at the symmetric point leaves its figures missing and fails the rows
-let lost = 0
-let low_pct = 100 * v(xcol.xc0.q) / vdd
-let high_pct = 100 * v(xcol.xc0.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 0
+* Print both nodes of every cell, so that a flipped or collapsed cell fails
+* hold_low and hold_high instead of dropping out of them
+let lost_cells = 0
+foreach cell 0 2 4 6 8 10 12 14
+  let low_pct = 100 * v(xcol.xc{$cell}.q) / vdd
+  let high_pct = 100 * v(xcol.xc{$cell}.qb) / vdd
+  echo cell $cell stores 0
   print low_pct high_pct
-else
-  echo cell 0 lost its state
-  let lost = lost + 1
+  if high_pct - low_pct <= 50
+    let lost_cells = lost_cells + 1
+  end
 end
-let low_pct = 100 * v(xcol.xc1.qb) / vdd
-let high_pct = 100 * v(xcol.xc1.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 1
+foreach cell 1 3 5 7 9 11 13 15
+  let low_pct = 100 * v(xcol.xc{$cell}.qb) / vdd
+  let high_pct = 100 * v(xcol.xc{$cell}.q) / vdd
+  echo cell $cell stores 1
   print low_pct high_pct
-else
-  echo cell 1 lost its state
-  let lost = lost + 1
+  if high_pct - low_pct <= 50
+    let lost_cells = lost_cells + 1
+  end
 end
-let low_pct = 100 * v(xcol.xc2.q) / vdd
-let high_pct = 100 * v(xcol.xc2.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 2
-  print low_pct high_pct
-else
-  echo cell 2 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc3.qb) / vdd
-let high_pct = 100 * v(xcol.xc3.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 3
-  print low_pct high_pct
-else
-  echo cell 3 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc4.q) / vdd
-let high_pct = 100 * v(xcol.xc4.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 4
-  print low_pct high_pct
-else
-  echo cell 4 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc5.qb) / vdd
-let high_pct = 100 * v(xcol.xc5.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 5
-  print low_pct high_pct
-else
-  echo cell 5 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc6.q) / vdd
-let high_pct = 100 * v(xcol.xc6.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 6
-  print low_pct high_pct
-else
-  echo cell 6 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc7.qb) / vdd
-let high_pct = 100 * v(xcol.xc7.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 7
-  print low_pct high_pct
-else
-  echo cell 7 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc8.q) / vdd
-let high_pct = 100 * v(xcol.xc8.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 8
-  print low_pct high_pct
-else
-  echo cell 8 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc9.qb) / vdd
-let high_pct = 100 * v(xcol.xc9.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 9
-  print low_pct high_pct
-else
-  echo cell 9 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc10.q) / vdd
-let high_pct = 100 * v(xcol.xc10.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 10
-  print low_pct high_pct
-else
-  echo cell 10 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc11.qb) / vdd
-let high_pct = 100 * v(xcol.xc11.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 11
-  print low_pct high_pct
-else
-  echo cell 11 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc12.q) / vdd
-let high_pct = 100 * v(xcol.xc12.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 12
-  print low_pct high_pct
-else
-  echo cell 12 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc13.qb) / vdd
-let high_pct = 100 * v(xcol.xc13.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 13
-  print low_pct high_pct
-else
-  echo cell 13 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc14.q) / vdd
-let high_pct = 100 * v(xcol.xc14.qb) / vdd
-if high_pct - low_pct > 50
-  echo cell 14
-  print low_pct high_pct
-else
-  echo cell 14 lost its state
-  let lost = lost + 1
-end
-let low_pct = 100 * v(xcol.xc15.qb) / vdd
-let high_pct = 100 * v(xcol.xc15.q) / vdd
-if high_pct - low_pct > 50
-  echo cell 15
-  print low_pct high_pct
-else
-  echo cell 15 lost its state
-  let lost = lost + 1
-end
-print lost
+
+* Count the cells whose high node is not half the supply above the low node
+print lost_cells
 .endc
 .end

@@ -113,8 +113,8 @@ stdcell and2b_1 200 0 XWEB {-60 -20 DIN 0 -60 20 WR 0 60 0 WEB 1}
 # Drive WE
 mos p 600 -200 MPS pfet_01v8 2.0 0.15 WE WRITE1B VDD VDD \
     "Strong write pull-up, ramps WE across the column in well under 1 ns"
-mos p 600 -60 MPW pfet_01v8 0.6 0.5 WE RDB VDD VDD \
-    "Deliberately weak read pull-up. WE ramps over about 2 ns, so BLB charges at a rate P2 can feed with a small QB dip. It tracks P2 over corners"
+mos p 600 -60 MPW pfet_01v8 1.2 0.5 WE RDB VDD VDD \
+    "Deliberately weak read pull-up. WE ramps over about 2 ns, so BLB charges at a rate P2 can feed with a small QB dip. It tracks P2 over corners. W=1.2 because the cell's N1 gate, 16 of which load WE, doubled"
 mos n 600 80 MNA nfet_01v8 1.0 0.15 WE WRITE1B PULLDOWN VSS \
     "WE pull-down, in series with MNB. Off while either pull-up is on"
 mos n 600 200 MNB nfet_01v8 1.0 0.15 PULLDOWN RDB VSS VSS \
@@ -145,11 +145,21 @@ set y -960
 foreach name $rows { port iopin $y $name; incr y 20 }
 foreach name {BLB WE WEB BL VSS} { port iopin $y $name; incr y 20 }
 
+# Estimate the wire loads from the cell's size
+# The cell's devices add up to 12 um of width against 6 um in the first cell,
+# so it is taken as 3.5 um square against 2.5 um until it is drawn
+set cell_pitch 3.5
+set cell_height 3.5
+set metal_ff_per_um 0.1
+set column_wire [format %.2g [expr {16 * $cell_height * $metal_ff_per_um + 16 * 0.125}]]
+set row_wire [format %.2g [expr {$cell_pitch * $metal_ff_per_um + 3 * 0.117}]]
+set column_reason "Estimate: [format %g [expr {16 * $cell_height}]] um of metal at $metal_ff_per_um fF/um plus 16 wordline crossings"
+
 # Place the estimated loads
-set loads {BLB 6f "Estimate: 40 um of metal at 0.1 fF/um plus 16 wordline crossings"
-    WE 6f "Estimate: 40 um of metal at 0.1 fF/um plus 16 wordline crossings"
-    WEB 6f "Estimate: 40 um of metal at 0.1 fF/um plus 16 wordline crossings"
-    BL 2f "Estimate: local BL run from the evaluate device to the readout"}
+set loads [list BLB ${column_wire}f $column_reason \
+    WE ${column_wire}f $column_reason \
+    WEB ${column_wire}f $column_reason \
+    BL 2f "Estimate: local BL run from the evaluate device to the readout"]
 set x 200
 foreach {net value reason} $loads {
     lappend lines "C {devices/capa.sym} $x -700 0 0 {name=C$net m=1 value=$value footprint=1206 device=\"ceramic capacitor\"}"
@@ -160,11 +170,11 @@ foreach {net value reason} $loads {
 }
 for {set r 0} {$r < 16} {incr r} {
     set x [expr {200 + 120 * $r}]
-    lappend lines "C {devices/capa.sym} $x -500 0 0 {name=CWL$r m=1 value=0.6f footprint=1206 device=\"ceramic capacitor\"}"
+    lappend lines "C {devices/capa.sym} $x -500 0 0 {name=CWL$r m=1 value=${row_wire}f footprint=1206 device=\"ceramic capacitor\"}"
     label $x -530 WL$r 1
     label $x -470 VSS 1
 }
-lappend lines "T {Wordline loads are estimates: one column pitch of 2.5 um at 0.1 fF/um plus three column crossings} 200 -420 0 0 0.2 0.2 {}"
+lappend lines "T {Wordline loads are estimates: one column pitch of $cell_pitch um at $metal_ff_per_um fF/um plus three column crossings} 200 -420 0 0 0.2 0.2 {}"
 save $root/xschem/goa5t_colwire.sch
 
 set left {}

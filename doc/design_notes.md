@@ -6,29 +6,53 @@ Each entry is a design failure met while building goa5t, with its cause and its 
 
 The first leakage run of a minimum-size cell at tt and 0 C showed the low node settling near 1.08 V, and every device appeared to leak about 1 to 2 pA. The cause was ngspice's default gmin of 1e-12 S across each junction, which alone carries 1.6 pA at 1.6 V. Every deck that measures leakage or retention now sets gmin to 1e-15 S or lower, and the cell's currents were measured again.
 
-## Hidden self-refresh against pfet GIDL at 0 C
+## Hidden self-refresh and the cell's sizes
 
-With gmin out of the way, a scratch sweep of single devices at 0.18 V across them (the low node at 10% of the supply) gave these currents per um of width:
+A stored 0 is held by leakage alone. The off driver on the low side (N2 for Q, N1 for QB) pulls the low node into X, and N3 drains X into the clamped BLB, while the off pfet on the same side (P1 for Q) and its drain junction pull the node up. The leakage bench holds the low node at 10 % of the supply, leaves X free and prints pull-down over pull-up leakage as `ratio` (row self_refresh, at least 1 at 0 C and 70 C in every corner). It also prints `n3_over_n1`, the off current of N3 over that of N1 with gate, source and body at ground and the drain at the supply.
 
-| Corner, 0 C | nfet_01v8_lvt, L = 0.15 um | pfet_01v8 off, L = 0.5 um |
+### The earlier premise was wrong
+
+The first sizing assumed that the off pfet's current, almost all gate-induced drain leakage when cold, barely moves with temperature or channel length. With the kit's combined models that signoff uses, it moves a great deal with both length and width. The device scan in the shared notes (low-node leakage of single devices, 0 C) gives 36.5 fA for a 1.0/0.35 um pfet_01v8 and 4.1 fA at L = 0.25 um (tt), and 132 fA against 18.5 fA at fs, 1.98 V. Wider devices at L near 0.27 to 0.29 um leak less again when cold, while L of 0.29 um or more keeps the subthreshold current down at 70 C. The single-device sweep that the premise came from is not part of the project, so how it was set up is not known. The sizes below replace it.
+
+### What bounds the sizes
+
+| Limit | Why | Effect on the cell |
 |---|---|---|
-| tt | 0.05 pA | 0.26 pA |
-| ss | 0.004 pA | 0.28 pA |
-| sf | 1.1 pA | 0.26 pA |
-| fs | 0.003 pA | 0.26 pA |
-| ff | 0.2 pA | 0.23 pA |
+| Ratio at fs | fs has the slow NMOS and the fast PMOS, so the least pull-down meets the most pull-up, at 0 C (pfet GIDL) and at 70 C (pfet subthreshold current) | Needs a wide driver and a pfet at the low point of its GIDL |
+| N3 gate area | The X reset raises all 16 wordlines every cycle, so all 256 N3 gates switch at 50 MHz. At tt each extra fF of N3 gate adds about 23 uA to the active current (row active, at most 300 uA, 209 uA before this change) | N3 stays near 3 um at L = 0.15 um |
+| N1 and N2 gate area | 16 N1 gates load WE, and WE is raised in a read by a deliberately weak pull-up, so a larger driver slows every read. Each extra fF on N1 adds about 11.5 uA of active current | N1 and N2 at 1.5/0.2 um, with the column's read pull-up widened to match |
+| Write at fs | A stronger P1 opposes the write through N2 and N3 | A driver of 1.0/0.25 um failed to write at fs (below) |
 
-The pfet's current is almost all gate-induced drain leakage (`igidl` in the BSIM4 output), which barely moves with temperature or channel length, while the lvt driver's subthreshold current falls by two orders of magnitude from 70 C to 0 C. So the pull-up leakage of the off PMOS exceeds the pull-down leakage of an equal-width lvt driver at 0 C in four of the five corners, and the leakage inequality of the cell's paper (Section II.A) fails there unless the driver is tens of times wider than the PMOS. The sizing attempts made against it, and their figures, are recorded below.
+The gate loads come from a scratch ngspice run at tt (gate charge from 0 V to 1.8 V, source, drain and body at ground): 2.52 fF for a 2.0/0.15 um nfet_01v8_lvt, 1.22 fF for 1.0/0.15 um, 3.74 fF for 2.0/0.25 um.
 
-The leakage bench (low node held at 10% of the supply, X left free) was run at all five corners, 0 C and 70 C, after each attempt. The ratio is pull-down over pull-up leakage at the low node, and the specification asks for at least 1.
+A longer driver (L = 0.2 um) cuts the drain-induced leakage of the high-side driver into X several times, while its pull-down at the low node, where it sees only 10 % of the supply, hardly changes. That keeps X near ground without a large N3. It also makes N3 leak far more than N1 at the full drain bias in the fast corners, so `n3_over_n1` rises well above 10 there while X stays within 28 mV of ground at every corner.
 
-| Attempt | P1, P2 (W/L um) | N1, N2 (W/L um) | N3 (W/L um) | Ratio at 0 C (tt, ss, ff, sf, fs) | Ratio at 70 C (tt, ss, ff, sf, fs) |
-|---|---|---|---|---|---|
-| 1 | minimum | minimum | minimum | 0.0015, 0.0009, 0.001, 0.56, 1.6e-6 | 0.002, 0.007, 0.0015, 0.59, 4e-5 |
-| 2 | 0.42/0.5 | 1.0/0.15 | 2.0/0.15 | 0.060, 0.070, 0.064, 1.75, 0.0027 | 6.8, 5.3, 8.0, 56.7, 0.76 |
-| 3 (kept) | 1.0/0.35 | 1.0/0.15 | 2.0/0.15 | 0.18, 0.24, 0.15, 5.98, 0.0073 | 8.24, 4.57, 11.7, 46.7, 1.22 |
+### Attempts
 
-Attempt 3 is kept because it meets the ratio at 70 C in every corner and comes closest at 0 C. At 0 C the ratio is still below 1 in four corners, worst at fs (0.0073). Closing it would need drivers wider by the inverse of that ratio, more than a hundred times, which would leave no read-stability window, so self_refresh stays on the pending list with these figures. The retention bench agrees: over 40 samples the low node reaches 27.2% (tt), 31.0% (ss) and 26.8% (ff) of the supply at 0 C, against 10%, and stays inside it at 70 C. The high node holds above 90% everywhere.
+Every attempt below was run with the leakage bench on the schematic cell (`signoff sim signoff/goa5t.toml leakage --corner tt,ss,ff,sf,fs --at temp=0,70`). Ratios are given as tt, ss, ff, sf, fs. The added active current is estimated from the gate loads above, against the first cell (N1 1.0/0.15 um, N3 2.0/0.15 um).
+
+| Attempt | P1, P2 (W/L um) | N1, N2 (W/L um) | N3 (W/L um) | Ratio at 0 C | Ratio at 70 C | N3 over N1 | Added active current |
+|---|---|---|---|---|---|---|---|
+| 1 | minimum | minimum | minimum | 0.0015, 0.0009, 0.001, 0.56, 1.6e-6 | 0.002, 0.007, 0.0015, 0.59, 4e-5 | not run | none |
+| 2 | 0.42/0.5 | 1.0/0.15 | 2.0/0.15 | 0.060, 0.070, 0.064, 1.75, 0.0027 | 6.8, 5.3, 8.0, 56.7, 0.76 | not run | none |
+| 3 | 1.0/0.35 | 1.0/0.15 | 2.0/0.15 | 0.18, 0.24, 0.15, 5.98, 0.0073 | 8.24, 4.57, 11.7, 46.7, 1.22 | 3.7 to 14.8 | none |
+| 4 | 1.0/0.25 | 1.0/0.15 | 2.0/0.15 | 1.63, 30.8, 0.81, 62.3, 0.052 | 3.86, 3.08, 3.48, 41.0, 0.19 | 3.7 to 14.8 | none |
+| 5 | 1.65/0.25 | 1.0/0.15 | 8.0/0.15 | 157, 94.3, 153, 4420, 1.38 | 10.0, 4.95, 15.5, 82.5, 0.59 | 19 to 154 | about 170 uA |
+| 6 | 1.65/0.25 | 2.0/0.15 | 8.0/0.15 | 158, 169, 43.3, 4040, 1.62 | 13.7, 9.84, 7.84, 97.3, 0.95 | 5.1 to 10.6 | about 190 uA |
+| 7 | 1.65/0.26 | 2.0/0.15 | 8.0/0.15 | 109, 164, 24.2, 4130, 0.96 | 16.8, 10.8, 11.3, 102, 1.40 | 5.1 to 10.6 | about 190 uA |
+| 8 | 1.65/0.25 | 3.0/0.15 | 12.0/0.15 | 208, 255, 43.5, 4900, 2.14 | 19.1, 15.4, 8.84, 134, 1.35 | 4.2 to 7.4 | about 320 uA |
+| 9 | 3.0/0.29 | 2.0/0.25 | 3.0/0.15 | 366, 134, 320, 2450, 6.01 | 12.1, 5.77, 23.9, 45.1, 2.39 | 6.7 to 496 | about 55 uA |
+| 10 (kept) | 3.0/0.29 | 1.5/0.2 | 3.0/0.15 | 285, 101, 265, 2080, 4.23 | 10.1, 4.47, 21.9, 41.0, 1.84 | 7.7 to 258 | about 41 uA |
+
+Attempts 5 to 8 meet or nearly meet the ratio, but their N3 alone would add 170 to 320 uA to the active current. Attempt 9 gives the best ratio that the active current allows, but its read of 0 at ss took 3.04 ns from WL to BL against 1.87 ns before (`signoff sim signoff/goa5t.toml blbread --corner ss`), because 16 larger N1 gates loaded WE (section on WE below). Smaller drivers were tried for the read: N1 at 1.0/0.25 um failed to write a 0 at fs (1.98 V, 0 C), with P1 at 3.0/0.29 um holding Q, so BLB never rose in the following read.
+
+Attempt 10 is kept. It meets self_refresh at every corner and both temperatures, worst at fs (4.23 at 0 C, 1.84 at 70 C), where attempt 3 gave 0.0073 and 1.22. The nominal ratio stays below the 7 that the plan asks of every corner at fs at both temperatures (4.23 and 1.84) and at ss, 70 C (4.47). `n3_over_n1` is at least 7.7 at every corner and temperature, but above 10 in tt, ff, sf and fs, because N1 is longer than N3.
+
+Note that the pfet's length sits in a narrow low point of the model's GIDL when cold. At W = 3.0 um and fs, 0 C, the single-device leakage is 0.38 fA at L = 0.28 um and 2.97 fA at L = 0.30 um, so the 0 C margin at fs rests on how well the model follows the silicon there.
+
+### Retention over mismatch
+
+The retention bench over 40 samples (`signoff sim signoff/goa5t.toml retention`, schematic) puts the highest low node at 4.62 % of the supply (ss, 0 C) against the 10 % of hold_low, and loses no cell. At sf and fs, run once outside CI (`signoff sim signoff/goa5t.toml retention --corner sf,fs --samples 40`), the highest low node is 2.81 % (sf, 0 C), 2.45 % (sf, 70 C), 9.79 % (fs, 70 C) and 16.1 % (fs, 0 C). At fs and 0 C, 63 of 640 cells sit above 10 %, with no cell lost. The spread there is what the plan's nominal ratio of 7 was meant to cover, and the kept cell reaches 4.23.
 
 ## Loop variables swallowed by node names
 
@@ -108,3 +132,21 @@ The plan asks for the whole-core march to run within 20 minutes of CPU at one co
 So a cycle costs about 10.8 s after 176 s of set-up. The march at tt runs about 320 cycles (reset and calibration padded to cycle 70, 128 cycles of checkerboard and inverse, 48 of the word-31 sweep, 68 for every word at code 2, and idle cycles), which scales to about 176 + 320 x 10.8 = 3630 s, or 61 minutes. The march itself took 98.3 minutes of CPU at tt in the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, sampled every 10 s, 98.5 minutes of wall time), 85 minutes of wall time in the final CI run of commit c4ffb89 (its CPU was not sampled), and about 103 minutes in the earlier sign-off run of the same day, which shared the cores with more runs. It costs more per cycle than the first 20 cycles, most likely because those hold several idle cycles of calibration, while the pattern writes or reads in every cycle; this has not been measured cycle by cycle.
 
 The whole pattern is kept, as the plan requires of a march that cannot fit: calibration, checkerboard and inverse over all 512 bits, word 31 at every code and every word from its first passing code. The march bench has a time-out of 180 minutes, and CI's wall time follows the march. Ways to shorten it (the 15 colwire loads as one lumped load each, a lighter output load, or a march split over several decks that start from stored states) have not been tried.
+
+## Larger drivers slowed every read through WE
+
+With the drivers of attempt 9 (2.0/0.25 um) blbread's WL-to-BL time at ss grew from 1.87 ns to 3.04 ns, and with the kept drivers (1.5/0.2 um) the hammer bench at ss read 0 of 32 zeros right (`signoff sim signoff/goa5t.toml hammer --corner ss`, schematic). In a read, WE is raised by the column's weak pull-up MPW (then 0.6/0.5 um), and its 16 N1 gates had grown two to three times. With the kept drivers, WE reached 0.9 V 1.56 ns after the wordline instead of 0.91 ns, and BLB followed WE. The hammer's column is the worst case, because its 15 cells at 1 hold QB low, so their N1 gates see a full channel as WE rises. The kept drivers (1.5/0.2 um) alone still read 3.9 ns after WL0 there. MPW is now 1.2/0.5 um, twice as wide for an N1 gate load about twice as large, and P2 is about three times stronger than in the first cell, so the read of 0 still dips QB far less than before (read disturb, below).
+
+Scratch runs of the hammer deck at ss, first read of 0, from WL0 to BL at half the supply (schematic, all with the column wire estimates of the larger cell):
+
+| Cell drivers | MPW (W/L um) | WL to BL (ns) |
+|---|---|---|
+| first cell, 1.0/0.15 | 0.6/0.5 | 2.67 |
+| 1.5/0.2 (kept) | 0.6/0.5 | 3.88 |
+| 1.5/0.2 (kept) | 0.9/0.5 | 2.80 |
+| 1.5/0.2 (kept) | 1.2/0.5 (kept) | 2.18 |
+| 1.5/0.2 (kept) | 1.5/0.5 | 1.79 |
+
+## Retention bench dropped the cells that lost their state
+
+The retention bench printed a cell's low and high node only when the high node was more than half the supply above the low node. A flipped or collapsed cell then dropped out of `low_pct` and `high_pct`, so hold_low and hold_high could pass while a sample lost its data. Every cell of every sample now prints both figures, and `lost_cells` counts the cells whose high node is not more than half the supply above the low node (row retention_lost, exactly 0). The count is checked by `tclsh tests/run_retention.tcl` (row retention_count_tests), which runs the bench's own control block on netlists of fixed node voltages from tests/cases/retention: known answers with the worst node in a cell that stores 0 and in one that stores 1, a flipped cell of each kind, a cell at the symmetric point, a split of exactly half the supply, a missing node (ngspice must stop) and a garbled or empty case (the reader must refuse it).
