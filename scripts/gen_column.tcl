@@ -151,8 +151,10 @@ foreach name {BLB WE WEB BL VSS} { port iopin $y $name; incr y 20 }
 set cell_pitch 3.5
 set cell_height 3.5
 set metal_ff_per_um 0.1
-set column_wire [format %.2g [expr {16 * $cell_height * $metal_ff_per_um + 16 * 0.125}]]
-set row_wire [format %.2g [expr {$cell_pitch * $metal_ff_per_um + 3 * 0.117}]]
+set wordline_crossing_ff 0.125
+set column_crossing_ff 0.117
+set column_wire [format %.2g [expr {16 * $cell_height * $metal_ff_per_um + 16 * $wordline_crossing_ff}]]
+set row_wire [format %.2g [expr {$cell_pitch * $metal_ff_per_um + 3 * $column_crossing_ff}]]
 set column_reason "Estimate: [format %g [expr {16 * $cell_height}]] um of metal at $metal_ff_per_um fF/um plus 16 wordline crossings"
 
 # Place the estimated loads

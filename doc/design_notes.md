@@ -12,7 +12,7 @@ A stored 0 is held by leakage alone. The off driver on the low side (N2 for Q, N
 
 ### The earlier premise was wrong
 
-The first sizing assumed that the off pfet's current, almost all gate-induced drain leakage when cold, barely moves with temperature or channel length. With the kit's combined models that signoff uses, it moves a great deal with both length and width. The device scan in the shared notes (low-node leakage of single devices, 0 C) gives 36.5 fA for a 1.0/0.35 um pfet_01v8 and 4.1 fA at L = 0.25 um (tt), and 132 fA against 18.5 fA at fs, 1.98 V. Wider devices at L near 0.27 to 0.29 um leak less again when cold, while L of 0.29 um or more keeps the subthreshold current down at 70 C. The single-device sweep that the premise came from is not part of the project, so how it was set up is not known. The sizes below replace it.
+The first sizing assumed that the off pfet's current, almost all gate-induced drain leakage when cold, barely moves with temperature or channel length. With the kit's combined models that signoff uses, it moves a great deal with both length and width. The device scan in the shared notes (low-node leakage of single devices, 0 C) gives 36.5 fA for a 1.0/0.35 um pfet_01v8 and 4.1 fA at L = 0.25 um (tt), and 132 fA against 18.5 fA at fs, 1.98 V. A scratch run of the same scan, extended to widths of 1.65 to 4.0 um and lengths of 0.25 to 0.32 um, shows that wider devices at L near 0.27 to 0.29 um leak less again when cold, while L of 0.29 um or more keeps the subthreshold current down at 70 C. The single-device sweep that the premise came from is not part of the project, so how it was set up is not known. The sizes below replace it.
 
 ### What bounds the sizes
 
@@ -25,7 +25,7 @@ The first sizing assumed that the off pfet's current, almost all gate-induced dr
 
 The gate loads come from a scratch ngspice run at tt (gate charge from 0 V to 1.8 V, source, drain and body at ground): 2.52 fF for a 2.0/0.15 um nfet_01v8_lvt, 1.22 fF for 1.0/0.15 um, 3.74 fF for 2.0/0.25 um.
 
-A longer driver (L = 0.2 um) cuts the drain-induced leakage of the high-side driver into X several times, while its pull-down at the low node, where it sees only 10 % of the supply, hardly changes. That keeps X near ground without a large N3. It also makes N3 leak far more than N1 at the full drain bias in the fast corners, so `n3_over_n1` rises well above 10 there while X stays within 28 mV of ground at every corner.
+A longer driver (L = 0.2 um) cuts the drain-induced leakage of the high-side driver into X several times, while its pull-down at the low node, where it sees only 10 % of the supply, hardly changes. That keeps X near ground without a large N3. It also makes N3 leak far more than N1 at the full drain bias in the fast corners, so `n3_over_n1` rises well above 10 there while X stays within 29 mV of ground at every corner.
 
 ### Attempts
 
@@ -48,11 +48,27 @@ Attempts 5 to 8 meet or nearly meet the ratio, but their N3 alone would add 170 
 
 Attempt 10 is kept. It meets self_refresh at every corner and both temperatures, worst at fs (4.23 at 0 C, 1.84 at 70 C), where attempt 3 gave 0.0073 and 1.22. The nominal ratio stays below the 7 that the plan asks of every corner at fs at both temperatures (4.23 and 1.84) and at ss, 70 C (4.47). `n3_over_n1` is at least 7.7 at every corner and temperature, but above 10 in tt, ff, sf and fs, because N1 is longer than N3.
 
-Note that the pfet's length sits in a narrow low point of the model's GIDL when cold. At W = 3.0 um and fs, 0 C, the single-device leakage is 0.38 fA at L = 0.28 um and 2.97 fA at L = 0.30 um, so the 0 C margin at fs rests on how well the model follows the silicon there.
+Note that the pfet's length sits in a narrow low point of the model's GIDL when cold. At W = 3.0 um and fs, 0 C, the extended scan gives 0.38 fA at L = 0.28 um and 2.97 fA at L = 0.30 um, so the 0 C margin at fs rests on how well the model follows the silicon there.
 
 ### Retention over mismatch
 
 The retention bench over 40 samples (`signoff sim signoff/goa5t.toml retention`, schematic) puts the highest low node at 4.62 % of the supply (ss, 0 C) against the 10 % of hold_low, and loses no cell. At sf and fs, run once outside CI (`signoff sim signoff/goa5t.toml retention --corner sf,fs --samples 40`), the highest low node is 2.81 % (sf, 0 C), 2.45 % (sf, 70 C), 9.79 % (fs, 70 C) and 16.1 % (fs, 0 C). At fs and 0 C, 63 of 640 cells sit above 10 %, with no cell lost. The spread there is what the plan's nominal ratio of 7 was meant to cover, and the kept cell reaches 4.23.
+
+### Checks of the kept cell
+
+A larger P2 opposes the write and a larger N3 loads BLB, so the column benches were run again at the five corners of the specification (schematic, with the new wire estimates and MPW at 1.2/0.5 um). The first cell's figures come from the same decks with the first cell's netlists.
+
+| Corner | Write, WL0 to Q crossing QB (ns), first cell / kept | Read, WL to BL at half the supply (ns), first cell / kept | Lowest QB in 128 reads of 0 (% of supply), kept |
+|---|---|---|---|
+| tt | 0.067 / 0.141 | 0.63 / 0.64 | 94.6 |
+| ss | 0.092 / 0.194 | 1.87 / 1.43 | 95.7 |
+| ff | 0.054 / 0.124 | 0.29 / 0.29 | 86.0 |
+| sf | 0.084 / 0.161 | 1.43 / 1.33 | 95.4 |
+| fs | 0.058 / 0.150 | 0.37 / 0.37 | 88.0 |
+
+The write and read times come from `signoff sim signoff/goa5t.toml blbread --corner tt,ss,ff,sf,fs`, the lowest QB from the disturb bench at the same corners. The write takes about twice as long, still far inside the wordline pulse. The read is no slower at any corner and 0.44 ns faster at ss. At ff and 70 C the read of 0 now dips QB to 1.70 V, against 1.347 V with the first cell (design review, L7) and P1 turning on near 1.18 V. Every disturb row (128 reads right, no pumping, idle low nodes at -20.0 % at worst) and both hammer rows (32 reads of each value at every corner) are met.
+
+The ctrl bench with the wider replica load (`signoff sim signoff/goa5t.toml ctrl --corner tt,ss,ff,sf,fs`) gives at least 0.405 ns of clamp margin, 0.410 ns of wordline-off margin and 0.403 ns from WE low to ALL rising, all at ff, and 7.36 ns from ALL low to the next access at ss. The power bench at tt (`signoff sim signoff/goa5t.toml power --corner tt`, one run, schematic) draws 271.6 uA against 209.0 uA for the first cell in the same deck, so 28 uA remain under the 300 uA of row active. The estimate from gate loads alone was about 41 uA. How the measured 62.6 uA splits by branch has not been looked into.
 
 ## Loop variables swallowed by node names
 
