@@ -3,11 +3,11 @@
 # Device sizes in um, read against xschem/goa5t_bitcell.sch and the
 # column schematic written by scripts/gen_column.tcl
 array set size {
-    P_W 1.0   P_L 0.35
-    N_W 1.0   N_L 0.15
-    N3_W 2.0  N3_L 0.15
+    P_W 3.0   P_L 0.29
+    N_W 1.5   N_L 0.2
+    N3_W 3.0  N3_L 0.15
     MPS_W 2.0    MPS_L 0.15
-    MPW_W 0.6    MPW_L 0.5
+    MPW_W 1.2    MPW_L 0.5
     MNA_W 1.0    MNA_L 0.15
     MNB_W 1.0    MNB_L 0.15
     MCLAMP_W 2.0 MCLAMP_L 0.15
