@@ -370,13 +370,15 @@ set ybots [expr {$ytop - $size(MPS_W)}]
 lassign [vmos pfet pdiff pdc $track(W1B) $ybots $size(MPS_W) $size(MPS_L) below] wes vdds pads
 via1at $track(W1B) $pads
 rect metal1 [expr {$track(W1B) - 0.16}] [expr {$pads - 0.13}] [expr {$track(W1B) + 0.16}] [expr {$pads + 0.13}]
-set yweup [expr {$ytop - 0.3}]
+# Cross MPW's channel with the VDD run just above its gate pad, and with the
+# WE run above that. Below MPW, the VDD run would meet the gate pad of MPS
+# once MPW is wider than 0.6 um.
+set yvdd [expr {$ybot + 0.1}]
+set yweup [expr {$yvdd + 0.4}]
 tap1 $wew $yweup
 tap1 $wes $yweup
 run1 $wew $wes $yweup
 via1at $track(WE) $yweup
-set yvdd [expr {$ytop - 1.5}]
-rect locali [expr {$vddw - 0.085}] [expr {$yvdd - 0.165}] [expr {$vddw + 0.085}] $ybot
 tap1 $vddw $yvdd
 tap1 $vdds $yvdd
 run1 [expr {min($vddw - 0.01, $track(VDD))}] $vdds $yvdd
