@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -90 0 1 {name=l13 lab=Q}
 C {lab_pin.sym} 180 -60 0 0 {name=l14 lab=WEB}
 C {lab_pin.sym} 220 -30 0 1 {name=l15 lab=X}
 C {lab_pin.sym} 220 -60 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=MN3 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 60 0 0 {name=MN3 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l17 lab=X}
 C {lab_pin.sym} 280 60 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} 320 90 0 1 {name=l19 lab=BLB}

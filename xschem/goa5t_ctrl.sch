@@ -262,7 +262,7 @@ C {capa.sym} 2850 -250 0 0 {name=CWORD m=1 value=11f footprint=1206 device="cera
 T {Estimate: wordline wire across 16 columns of 3.5 um (0.7 fF each)} 2870 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2850 -280 0 1 {name=l141 lab=REPLICA_WL}
 C {lab_pin.sym} 2850 -220 0 1 {name=l142 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 -500 0 0 {name=MWORD L=0.15 W=48 nf=16 mult=1 ad=6.96 as=7.83 pd=4.64 ps=11.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 -500 0 0 {name=MWORD L=0.15 W=40 nf=16 mult=1 ad=5.8 as=6.525 pd=4.64 ps=11.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {Sixteen N3 gates, W=3 each} 3440 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3480 -500 0 0 {name=l165 lab=REPLICA_WL}
 C {lab_pin.sym} 3520 -530 0 1 {name=l166 lab=VSS}
