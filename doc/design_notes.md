@@ -68,6 +68,8 @@ A larger P2 opposes the write and a larger N3 loads BLB, so the column benches w
 
 The write and read times come from `signoff sim signoff/goa5t.toml blbread --corner tt,ss,ff,sf,fs`, the lowest QB from the disturb bench at the same corners. The write takes about twice as long, still far inside the wordline pulse. The read is no slower at any corner and 0.44 ns faster at ss. At ff and 70 C the read of 0 now dips QB to 1.70 V, against 1.347 V with the first cell (design review, L7) and P1 turning on near 1.18 V. Every disturb row (128 reads right, no pumping, idle low nodes at -20.0 % at worst) and both hammer rows (32 reads of each value at every corner) are met.
 
+Over 40 fixed-seed mismatch samples at ff and sf (rows read_disturb_mismatch and read_disturb_mismatch_reads, `signoff sim signoff/goa5t.toml disturb -j 2 --corner ff,sf --samples 40`, schematic), every sample read its 0 right 128 times, and the lowest QB was 85.2 % of the supply at ff (85.2 % to 87.1 % over the samples) and 95.3 % at sf, against a row limit of 75 %. That run took 6051 s of user CPU for 82 runs (the 80 samples and the two nominal runs), about 74 s a run, or 51 minutes of wall time on two cores. To make it affordable, the disturb deck now caps its time step at 100 ps. In CI the two rows add about 100 minutes of CPU.
+
 The ctrl bench with the wider replica load (`signoff sim signoff/goa5t.toml ctrl --corner tt,ss,ff,sf,fs`) gives at least 0.405 ns of clamp margin, 0.410 ns of wordline-off margin and 0.403 ns from WE low to ALL rising, all at ff, and 7.36 ns from ALL low to the next access at ss. The power bench at tt (`signoff sim signoff/goa5t.toml power --corner tt`, one run, schematic) draws 271.6 uA against 209.0 uA for the first cell in the same deck, so 28 uA remain under the 300 uA of row active. The estimate from gate loads alone was about 41 uA. How the measured 62.6 uA splits by branch has not been looked into.
 
 ## Loop variables swallowed by node names
