@@ -195,6 +195,10 @@ The drawn column (layout/goa5t_column.tcl, `make layout`) is 69.84 um tall for i
 
 In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, and 12.3 of its 19.4 fF were coupling to those two lines. WE rises during every read while BLB floats, so that coupling also lifted BLB in a read of 1. BLB now runs alone on metal3, and WE and WEB sit 0.8 um either side of it on metal2, which leaves 2.9 fF of coupling. The junctions move the other way: the BLB contact of N3 is shared by two mirrored rows, so each N3 source has 0.28 um2 and 2.28 um against 0.58 um2 and 4.58 um in the schematic, and the shared X diffusion of N1 and N2 gives each 0.14 um2 and 1.28 um against 0.29 um2 and 2.58 um. The sign-off LVS does not compare junction areas, so these extracted values are the ones simulated. The storage nodes carry 0.90 fF (Q) and 1.09 fF (QB) of wiring, because QB's route to the gate of P1 is on metal1 across the P row while Q's is on local interconnect.
 
+With the resized cell (P1 and P2 3.0/0.29 um, N1 and N2 1.5/0.2 um, N3 3.0/0.15 um) the cell is 6.865 um high and the 16 rows are 109.84 um tall. With its periphery the drawn column measures 6.77 um by 127.09 um, or 860.4 um2, and its extraction carries 146.4 fF of wiring in all (`signoff run signoff/goa5t_column.toml --only drawn`, drawn and extracted layout, commit 846cbb0). The table above comes from the 4.365 um cell and has not been extracted again net by net.
+
+The wider MPW (1.2/0.5 um) first put its gate pad, on RDB, onto the VDD run that passed below it, and LVS found RDB shorted to VDD. The VDD run now crosses MPW's channel just above that pad, with the WE run above it. MPS stays where it was, so the periphery did not grow. The layout script's Magic DRC is also clean with MPW set to 0.6 and to 1.5 um in the size table, although LVS was run at 1.2 um only.
+
 ## Drawn column misses its read of 0 at ss
 
 The first column bench (benches/column.sp, extracted column) read every cell right at tt, ff, sf and fs, and nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read was still 1 at codes 3 and 4, and codes 5 to 7 gave no strobe at all, so the bench's calibration ended at code 7 and 0 of 34 reads came out right (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25).
