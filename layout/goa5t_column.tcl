@@ -5,7 +5,7 @@
 array set size {
     P_W 3.0   P_L 0.29
     N_W 1.5   N_L 0.2
-    N3_W 3.0  N3_L 0.15
+    N3_W 2.5  N3_L 0.15
     MPS_W 2.0    MPS_L 0.15
     MPW_W 1.2    MPW_L 0.5
     MNA_W 1.0    MNA_L 0.15
