@@ -42,11 +42,14 @@ Every attempt below was run with the leakage bench on the schematic cell (`signo
 | 7 | 1.65/0.26 | 2.0/0.15 | 8.0/0.15 | 109, 164, 24.2, 4130, 0.96 | 16.8, 10.8, 11.3, 102, 1.40 | 5.1 to 10.6 | about 190 uA |
 | 8 | 1.65/0.25 | 3.0/0.15 | 12.0/0.15 | 208, 255, 43.5, 4900, 2.14 | 19.1, 15.4, 8.84, 134, 1.35 | 4.2 to 7.4 | about 320 uA |
 | 9 | 3.0/0.29 | 2.0/0.25 | 3.0/0.15 | 366, 134, 320, 2450, 6.01 | 12.1, 5.77, 23.9, 45.1, 2.39 | 6.7 to 496 | about 55 uA |
-| 10 (kept) | 3.0/0.29 | 1.5/0.2 | 3.0/0.15 | 285, 101, 265, 2080, 4.23 | 10.1, 4.47, 21.9, 41.0, 1.84 | 7.7 to 258 | about 41 uA |
+| 10 | 3.0/0.29 | 1.5/0.2 | 3.0/0.15 | 285, 101, 265, 2080, 4.23 | 10.1, 4.47, 21.9, 41.0, 1.84 | 7.7 to 258 | about 41 uA |
+| 11 (kept) | 3.0/0.29 | 1.5/0.2 | 2.5/0.15 | 248, 86.6, 237, 1863, 3.56 | 8.97, 4.02, 19.9, 37.0, 1.65 | 5.9 to 190 | 72 uA measured |
 
 Attempts 5 to 8 meet or nearly meet the ratio, but their N3 alone would add 170 to 320 uA to the active current. Attempt 9 gives the best ratio that the active current allows, but its read of 0 at ss took 3.04 ns from WL to BL against 1.87 ns before (`signoff sim signoff/goa5t.toml blbread --corner ss`), because 16 larger N1 gates loaded WE (section on WE below). Smaller drivers were tried for the read: N1 at 1.0/0.25 um failed to write a 0 at fs (1.98 V, 0 C), with P1 at 3.0/0.29 um holding Q, so BLB never rose in the following read.
 
-Attempt 10 is kept. It meets self_refresh at every corner and both temperatures, worst at fs (4.23 at 0 C, 1.84 at 70 C), where attempt 3 gave 0.0073 and 1.22. The nominal ratio stays below the 7 that the design review asks of every corner (finding R5) at fs at both temperatures (4.23 and 1.84) and at ss, 70 C (4.47). `n3_over_n1` is at least 7.7 at every corner and temperature, but above 10 in tt, ff, sf and fs, because N1 is longer than N3.
+Attempt 10 met self_refresh at every corner and both temperatures, worst at fs (4.23 at 0 C, 1.84 at 70 C), where attempt 3 gave 0.0073 and 1.22. On the core with the periphery wire estimates and a defined start, though, it drew 302.4 uA in the power bench at tt against the 300 uA of row active (`signoff sim signoff/goa5t.toml power --corner tt`, commit 36d5b90, schematic). The first cell drew 228.2 uA in the same deck before the periphery wire estimates were added (commit a7caafd).
+
+Attempt 11 is kept. N3 narrows to 2.5 um, which brings the power bench to 281.0 uA (same command, commit 4437df7) and still meets self_refresh at every corner and both temperatures, worst at fs (3.56 at 0 C, 1.65 at 70 C). The nominal ratio stays below the 7 that the design review asks of every corner (finding R5) at fs at both temperatures and at ss, 70 C (4.02). `n3_over_n1` is at least 5.9 at every corner and temperature, but above 10 in tt, ff, sf and fs, because N1 is longer than N3. With attempt 11 the hammer bench reads 32 of 32 of each value at every corner, the timing bench meets every hard ordering (smallest clamp margin 0.338 ns at ff), and the retention bench over 40 samples at ss and ff puts the highest low node at 6.43 % of the supply (ss, 0 C) with no cell lost (`signoff sim signoff/goa5t.toml hammer --corner tt,ss,ff,sf,fs`, the same for timing, and `signoff sim signoff/goa5t.toml retention`, commit 4437df7). The tables below were made with attempt 10 and have not been rerun.
 
 Note that the pfet's length sits in a narrow low point of the model's GIDL when cold. At W = 3.0 um and fs, 0 C, the extended scan gives 0.38 fA at L = 0.28 um and 2.97 fA at L = 0.30 um, so the 0 C margin at fs rests on how well the model follows the silicon there.
 
@@ -206,6 +209,8 @@ The wider MPW (1.2/0.5 um) first put its gate pad, on RDB, onto the VDD run that
 The first column bench (benches/column.sp, extracted column) read every cell right at tt, ff, sf and fs, and nothing right at ss. The bench runs the delay line at all eight codes and takes the code that the calibration would pick from its hardest read of 0 (a 0 against 15 ones). At ss, 1.62 V and 0 C, that read was still 1 at codes 3 and 4, and codes 5 to 7 gave no strobe at all, so the bench's calibration ended at code 7 and 0 of 34 reads came out right (`signoff sim signoff/goa5t_column.toml column --corner ss`, 2026-12-25).
 
 The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which carries about 20 fF of wire instead of 6 fF. A scratch run of the same bench at ss with every capacitor on WE deleted from the extraction read 34 of 34. The missing strobes, though, came from the bench. Its windows were copied from the core's timing bench at code 3, so START closed 6.1 ns after the clock edge, before the strobes of codes 5 to 7. The core holds a read open until its own strobe has fired, so it has no such limit. The bench now takes its windows from the core at code 7 at ss, which the timing bench prints (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`: strobe 8.57 ns, START closing at 9.83 ns, the X reset ending at 15.84 ns). With those windows the column at ss calibrates to code 6 and reads 34 of 34 (same command, 2026-12-25, commit f85fef4, 318 s of CPU).
+
+The miss came back with the resized cell. The column redrawn at the new sizes (cell 6.865 um high) passes DRC and LVS, and the full `signoff run signoff/goa5t_column.toml` with N3 at 3.0 um gave 34 reads at tt, ff, sf and fs but 18 at ss (2026-12-25, commit 846cbb0). With N3 at 2.5 um the bench at ss gives 19 (`signoff sim signoff/goa5t_column.toml column --corner ss`, commit ae5bc38). Its calibration read passes at code 4, so it takes code 5, and then every read of 0 after the all-zero writes comes back as 1, while the same cell on the schematic column reads right at ss in the hammer and disturb benches. The cause has not been found. The vertical lines of the column are now about 60 % longer than in the extraction table above, so WE and WEB, which the column's write driver and MPW drive, are the first suspects. The row stays on the pending list.
 
 ## Larger drivers slowed every read through WE
 
