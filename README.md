@@ -41,58 +41,59 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures come from the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. The critical column is drawn and extracted (next section), but the core does not use its extraction yet, and no figure below comes from the model. Each figure below names its bench and its worst corner.
-
-Figures from `signoff run signoff/goa5t.toml` of 2026-12-25 at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). The standby, standby_split and held-clock rows come from the final CI run on a clean clone of the same day (commit c4ffb89), after those two benches got tighter step control and the held-clock bench moved to the SPARSE solver (design notes); every other figure of that CI run matched the sign-off run. Where a row runs at several corners, the worst figure is given with its corner. Source: schematic, for every row.
+All figures below come from the CI run on a clean clone of commit 380019e (2026-12-25), on the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. The critical column is drawn and extracted (next section), but the core does not use its extraction yet, and no figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | rw_typical | 512 bits at tt | 512, met | march |
 | rw_corners | 512 bits | 512 at every corner, met | march |
-| access | at most 8 ns | 6.04 ns at ss, met | march |
-| access_stretch | at most 5 ns (stretch) | 6.04 ns at ss, missed (pending) | march |
-| cal_cycles | at most 64 | 13 at ss, met (code 3 at tt, 4 at ss) | march |
-| cal_excess | 0 to 2 steps | 2 at sf, met | march |
-| hold_low | at most 10 % | 31.0 % at ss, 0 C, missed (pending) | retention, 40 samples |
-| hold_high | at least 90 % | 99.99998 % at ff, 70 C, met | retention, 40 samples |
-| self_refresh | at least 1 | 0.0073 at fs, 0 C, missed (pending) | leakage |
-| standby | at most 3 uA | 0.951 uA at ff, met | standby |
-| active | at most 300 uA | 209 uA at tt, met | power |
+| access | at most 8 ns | 5.25 ns at ss, met | march |
+| access_stretch | at most 5 ns (stretch) | 5.25 ns at ss, missed (pending) | march |
+| cal_cycles | at most 64 | 7 at every corner (code 2), met | march |
+| cal_excess | 0 to 2 steps | 0 to 1, met | march |
+| hold_low | at most 10 % | 6.43 % at ss, 0 C, met | retention, 40 samples |
+| hold_high | at least 90 % | 100 %, met | retention, 40 samples |
+| self_refresh | at least 1 | 1.65 at fs, 70 C, met | leakage |
+| standby | at most 3 uA | 0.924 uA at ff, met | standby |
+| active | at most 300 uA | 281.0 uA at tt, met | power |
 | model_agree | at most 15 % | not built (pending) | |
 | logic_bench, logic_reset | 0 failures | 0, met | logic (Icarus) |
 | flow_setup, flow_hold, flow_violations | | not built (pending) | |
+| strobe_peak (own) | at least 90 % | 101.1 % at ff, met | march |
 | read_disturb (own) | 128 reads | 128 at every corner, met | disturb |
-| read_pump, idle_pump (own) | within 5 mV | 0 mV, met | disturb |
-| idle_low (own) | -30 % to 10 % | -19.8 % at ss, met | disturb |
+| read_disturb_mismatch (own) | at least 75 % | 85.7 % at ff, met | disturb, 40 samples at ff and sf |
+| read_pump, idle_pump (own) | within 5 mV | -0.011 mV, met | disturb |
+| idle_low (own) | -30 % to 10 % | -18.6 % at ss, met | disturb |
 | hammer_read0, hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
 | clock_held_read1 (own) | at least 90 % | 100 % at every corner, met | clockheld |
 | clock_held_readback (own) | 128 bits | 128 at every corner, met | clockheld |
-| order_clamp (own) | at least 0.3 ns | 0.347 ns at ff, met | timing |
-| order_wordline (own) | at least 0.3 ns | 0.405 ns at ff, met | timing |
-| order_reset (own) | at least 0.3 ns | 0.775 ns at ff, met | timing |
-| order_next (own) | at least 0.3 ns | 7.46 ns at ss, met | ctrl |
-| cycle_end (own) | at most 19.7 ns | 12.81 ns at ss, met | timing |
+| access_leak_ratio (own) | 5 to 10 | 5.9 to 190, missed (pending) | leakage |
+| retention_lost (own) | 0 cells | 0, met | retention, 40 samples |
+| order_clamp (own) | at least 0.3 ns | 0.338 ns at ff, met | timing |
+| order_wordline (own) | at least 0.3 ns | 0.406 ns at ff, met | timing |
+| order_reset (own) | at least 0.3 ns | 0.661 ns at ff, met | timing |
+| order_next (own) | at least 0.3 ns | 8.01 ns at ss, met | timing |
+| cycle_end (own) | at most 19.7 ns | 13.66 ns at ss, met | timing |
 | core_read1 (own) | at least 90 % | 100 %, met | timing |
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
-| standby_split (own) | at least 80 % | 103.3 % at ff, met | standby |
+| standby_settled (own) | at most 1 % | 0.003 % at ff, 71 % at ss, missed (pending) | standby |
+| standby_split (own) | at least 80 % | 99.9 % at sf, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, at tt: the march took 98.3 minutes of CPU in the CI run on a clean clone of commit 2ecd9f6 (sampled every 10 s; that run was cut off by a restart of the machine before its end), and 85 minutes of wall time in the final CI run of commit c4ffb89, far over the 20 minutes of one thread that the design review sets for the march (finding R9); the design notes give the measurement and the scaling. The standby bench took about 14.5 minutes of CPU (with trtol = 1, CI run of commit 2ecd9f6), and the held-clock bench about 19 to 21 minutes of wall time at each corner with SPARSE (final CI run, one thread each). The final CI run on a clean clone took 5204 s (87 minutes) of wall time on eight cores, set by the march.
+CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run is given in the design notes.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
 ## Drawn column
 
-One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared inverter) is drawn by the Magic Tcl script layout/goa5t_column.tcl, whose table at the top holds every device size. `make layout` writes build/layout/goa5t_column.gds and `make layout-png` redraws doc/goa5t_column_layout.png. Its own configuration, signoff/goa5t_column.toml, runs DRC (KLayout and Magic), LVS, extraction, the column bench and the layout fault.
+One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared inverter) is drawn by the Magic Tcl script layout/goa5t_column.tcl, whose table at the top holds every device size. `make layout` writes build/layout/goa5t_column.gds and `make layout-png` redraws doc/goa5t_column_layout.png. Its own configuration, signoff/goa5t_column.toml, runs DRC (KLayout and Magic), LVS, extraction, the column bench and the layout fault. The column bench drives the extracted column through kit cells with the core's windows at code 7 at ss, runs the delay line at every code and counts the reads at the code that the calibration would take.
 
 | Item | Result | Source |
 |---|---|---|
-| Cell | 3.12 um x 4.365 um | layout |
-| Column | 6.36 um x 87.09 um bounding box (16 cells 69.84 um tall, 3.2 um wide) | layout |
-| DRC, LVS, extraction | clean, matched | `signoff run signoff/goa5t_column.toml` of 2026-12-25 |
-| column_rw (at least 34 reads) | 34 at tt, ff, sf and fs, 0 at ss, missed (design notes) | column bench in the same run, extracted |
-| Layout fault (a missing contact) | caught by LVS | same run |
-
-The column bench took 425 s of CPU at tt and 384 s at ss (one ngspice thread with KLU, measured with /usr/bin/time around `signoff sim`).
+| Cell | 6.865 um high | layout |
+| Column | 860.4 um2 | `signoff run signoff/goa5t_column.toml`, CI run of commit 380019e |
+| DRC, LVS, extraction | clean, matched | same run |
+| column_rw (at least 34 reads) | see below | column bench in the same run, extracted |
+| Layout fault (a missing contact on P1's gate) | caught by LVS | same run |
 
 ## Getting started
 

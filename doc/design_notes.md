@@ -145,9 +145,7 @@ The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between t
 
 ## The march costs more than its CPU budget
 
-The design review asks for the whole-core march to fit 20 minutes of CPU at one corner on one thread (finding R9), and a later review set 45 minutes at tt as the target. Neither is met. An earlier version of this note measured 176 s of set-up and 10.8 s a cycle on a 20-cycle cut and scaled it to 61 minutes. That set-up figure was wrong. The log of a cut run (`rusage all`, 2026-12-25, one thread, KLU, under the load of other runs) splits the set-up into 165 to 178 s of subcircuit and parameter expansion of the kit's models and about 50 s of parsing, and the operating point itself is quick. So the set-up is a few percent of the march, and the transient is the rest.
-
-The cost sits in the active cycles. The same log gives 4712 time points and 28,669 Newton iterations for the first 400 ns (20 cycles), about six iterations a point at 8 to 10 ms each, most of it in device evaluation. ngspice lowers trtol to 1 by itself when XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices"), so the march has always run at trtol 1.
+The design review asks for the whole-core march to fit 20 minutes of CPU at one corner on one thread (finding R9), and a later review set 45 minutes at tt as the target. Neither is met. An earlier version of this note took 176 s of set-up from a cut run and scaled the rest to 61 minutes. That set-up figure was wrong: ngspice's own accounting (`rusage all`) of scratch cuts of the march, which are not kept as runs of the project, put most of the set-up in the expansion of the kit's model subcircuits, a few percent of the whole march, and the transient is the rest. The cost sits in the active cycles, at several Newton iterations a time point, most of each in device evaluation. ngspice lowers trtol to 1 by itself when XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices"), so the march has always run at trtol 1.
 
 The march was rebuilt to cut what tests nothing (benches/goa5t_march.sv):
 - every cell starts at 0 from a `.ic` on every Q and QB (benches/core_ic_zero.inc, written by benches/gen_core_ic.tcl), because the operating point had left 72 of 256 cells at tt with Q near QB and had decided the content at sf. All zeros is the hardest start for the calibration, because column-mates holding 0 lift BLB through their off N3 while word 31 is read, so word 31 passes at its earliest code,
@@ -157,18 +155,18 @@ The march was rebuilt to cut what tests nothing (benches/goa5t_march.sv):
 
 This brings the march at tt from about 320 cycles (104 of them idle) to 225 (6 idle). Writes before the sweep reads are kept, because the calibration writes before each trial read and the logic bench's decay case holds the march to the same rule. A march at tt with this pattern (commit 78e354c) took 66 minutes of CPU (`signoff sim signoff/goa5t.toml march --corner tt`, 2026-12-25, one thread, sampled every 20 s, with five to nine other simulations on the eight cores) and read 512 of 512 bits with code 3. In the earlier CI runs it took 85 to 98 minutes.
 
-Three attempts to cut the cost per time point were measured on a 55-cycle cut of the march deck at tt (reset, calibration, checkerboard writes and the reads of words 0 to 7; scratch copies of the deck that `signoff sim` wrote at commit 5c9e1f2, each run alone under `/usr/bin/time`, 2026-12-25):
+Three attempts to cut the cost per time point were measured on the first 55 cycles of the march at tt (reset, calibration, checkerboard writes and the reads of words 0 to 7), with `make march-step` at commit c5542ef (2026-12-25, schematic, first cell, CPU sampled every 20 s with other runs on the cores):
 
-| Settings | CPU (s) | Time points | Calibrated code | t_access_ns |
-|---|---|---|---|---|
-| trtol 1 (forced), steps up to 2 ns, bypass (kept) | 961 | 16,286 | 2 | 3.018, 3.040 |
-| the same with steps up to 50 ps (reference) | 1317 | 29,413 | 2 | 3.015, 3.042 |
-| `set xtrtol=2` | 765 | 11,045 | 3 | 3.456, 3.473 |
-| `set xtrtol=7` | 510 | 5,353 | 3 | 3.503, 3.521 |
-| `abstol=1e-10` | 901 | 15,976 | 3 | 3.440, 3.462 |
-| `abstol=1e-10 vntol=1e-5` | 907 | 16,277 | 2 | 3.016, 3.037 |
+| Step control | CPU (min) | Calibrated code | t_access_ns |
+|---|---|---|---|
+| trtol 1 (forced), steps up to 2 ns, bypass (kept) | 14.8 | 3 | 3.439, 3.459 |
+| the same with steps up to 50 ps (reference) | 18.8 | 2 | 3.016, 3.041 |
+| `xtrtol=2` | 11.1 | 2 | 3.020, 3.059 |
+| `xtrtol=7` | 6.4 | 3 | 3.517, 3.529 |
 
-At tt the read of word 31 at code 1 sits within a few picoseconds of its strobe, so any loosening of the truncation or current tolerance flips that one calibration read and moves the calibrated code by a step. The kept settings agree with the 50 ps reference in the calibration and within 0.1 % in access time. The only option that kept the code saves 6 %, which is not worth the looser current tolerance. The march therefore stays at about 66 minutes of CPU at tt, and CI's wall time follows the march at its slowest corner. Both targets stay open on the pending list. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
+At tt the trial read of word 31 at code 1 sits within a few picoseconds of its strobe, so the calibrated code moves between 2 and 3 with any change of step control of the deck. At equal codes the settings agree within 0.6 % (code 2) and 2.3 % (code 3) in access time, and every read of the checkerboard is right in all of them, but no setting holds the calibrated code against the reference, so the march's step control is not shown to be converged in the sense that no read changes. The cut took 25 % less CPU than the reference, and the looser settings would save up to 57 %, which does not reach the 45-minute target either. The kept settings stay, and both the target and the convergence of the calibration read at tt are on the pending list.
+
+In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the march took 60 minutes of CPU at tt and 57 to 60 minutes at the other corners (sampled every 20 s), and every corner calibrated to code 2. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
 
 ## Step control of the whole-core benches
 
