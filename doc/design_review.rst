@@ -256,8 +256,9 @@ single devices at one corner, with a profile of the march on cut copies.
        with bypass, standby taken from a set checkerboard, the held-clock
        bench started from a set content. The smallest STRB peak is a row.
      - row strobe_peak, `make converge` and `make march-step` (step
-       control against 50 ps). The march still takes about 66 minutes of
-       CPU at tt, over its 45-minute target (pending)
+       control against 50 ps). The march still takes about 60 minutes of
+       CPU at tt, over its 45-minute target, and its calibrated code at tt
+       moves with the step control (both pending)
    * - L5
      - The strobe delay line does not track the read path over supply.
      - Serious
@@ -270,8 +271,9 @@ single devices at one corner, with a profile of the march on cut copies.
      - Standby taken from a set checkerboard after three idle edges, with
        gmin at 1e-15 S and its drift over the last microsecond printed.
        The periphery wire estimates (goa5t_periwire) are part of the core.
-     - rows standby, standby_settled and active. goa5t_cal's current is
-       still missing (pending, cal-current)
+     - rows standby, standby_settled and active. standby_settled is missed
+       at ss and fs, where the current is below 10 nA, and goa5t_cal's
+       current is still missing (both pending)
    * - L7
      - The read-0 disturb margin was thin and unsampled.
      - Serious
