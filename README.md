@@ -79,7 +79,7 @@ All figures below come from the CI run on a clean clone of commit 380019e (2026-
 | standby_settled (own) | at most 1 % | 0.003 % at ff, 71 % at ss, missed (pending) | standby |
 | standby_split (own) | at least 80 % | 99.9 % at sf, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run is given in the design notes.
+CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run took 3979 s of wall time and 482 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run). That run ended in SIGNOFF FAIL for goa5t, because standby_settled, new in that commit, was missed at ss and fs and not yet listed. It is listed now, and the later commits change only the pending list and the documents. The column ended in SIGNOFF OPEN.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
@@ -90,9 +90,9 @@ One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared
 | Item | Result | Source |
 |---|---|---|
 | Cell | 6.865 um high | layout |
-| Column | 860.4 um2 | `signoff run signoff/goa5t_column.toml`, CI run of commit 380019e |
+| Column | 828.6 um2 | `signoff run signoff/goa5t_column.toml`, CI run of commit 380019e |
 | DRC, LVS, extraction | clean, matched | same run |
-| column_rw (at least 34 reads) | see below | column bench in the same run, extracted |
+| column_rw (at least 34 reads) | 34 at tt, ff, sf and fs, 19 at ss, missed (pending) | column bench in the same run, extracted |
 | Layout fault (a missing contact on P1's gate) | caught by LVS | same run |
 
 ## Getting started

@@ -166,7 +166,7 @@ Three attempts to cut the cost per time point were measured on the first 55 cycl
 
 At tt the trial read of word 31 at code 1 sits within a few picoseconds of its strobe, so the calibrated code moves between 2 and 3 with any change of step control of the deck. At equal codes the settings agree within 0.6 % (code 2) and 2.3 % (code 3) in access time, and every read of the checkerboard is right in all of them, but no setting holds the calibrated code against the reference, so the march's step control is not shown to be converged in the sense that no read changes. The cut took 25 % less CPU than the reference, and the looser settings would save up to 57 %, which does not reach the 45-minute target either. The kept settings stay, and both the target and the convergence of the calibration read at tt are on the pending list.
 
-In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the march took 60 minutes of CPU at tt and 57 to 60 minutes at the other corners (sampled every 20 s), and every corner calibrated to code 2. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
+In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the march took 60 minutes of CPU at tt and 57 to 60 minutes at the other corners (sampled every 20 s), and every corner calibrated to code 2. That CI run took 3979 s of wall time and 482 minutes of CPU on eight cores, against 5204 s for the last CI run before this work. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
 
 ## Step control of the whole-core benches
 
