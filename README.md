@@ -89,7 +89,6 @@ One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared
 
 | Item | Result | Source |
 |---|---|---|
-| Cell | 6.865 um high | layout |
 | Column | 828.6 um2 | `signoff run signoff/goa5t_column.toml`, CI run of commit 380019e |
 | DRC, LVS, extraction | clean, matched | same run |
 | column_rw (at least 34 reads) | 34 at tt, ff, sf and fs, 19 at ss, missed (pending) | column bench in the same run, extracted |
