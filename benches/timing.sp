@@ -123,9 +123,11 @@ meas tran all_down_c3 when v(xcore.all)=low fall=1 td=65n
 meas tran next_up_c3 when v(xcore.wr0)=low rise=1 td=85n
 meas tran all_down_c4 when v(xcore.all)=low fall=1 td=85n
 meas tran next_up_c4 when v(xcore.rd0)=low rise=1 td=105n
+* drop each margin after its echo, so that a failed measure prints nothing
 foreach cycle 0 1 2 3 4
   let all_before_next_ns = (next_up_c{$cycle} - all_down_c{$cycle})*1e9
   echo "all_before_next_ns = $&all_before_next_ns"
+  unlet all_before_next_ns
 end
 
 * X reset over before the next cycle, and the cycle's length
