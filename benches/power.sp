@@ -57,7 +57,9 @@ xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save vcore#branch
+save vcore#branch v(xcore.all)
+save v.xcore.vsupply_ctrl#branch v.xcore.vsupply_decoder#branch v.xcore.vsupply_delay#branch
+save v.xcore.vsupply_columns#branch v.xcore.vsupply_readout#branch
 echo "power: alternating writes and reads at 50 MHz"
 run
 rusage totcputime
@@ -66,5 +68,28 @@ rusage totcputime
 meas tran i_core avg vcore#branch from=85n to=405n
 let i_active_ua = -i_core*1e6
 echo "i_active_ua = $&i_active_ua"
+
+* split by supply branch, with the decoder's current while ALL is high
+* taken as the X reset
+let all_high = v(xcore.all) gt vdd_level/2
+let i_reset = v.xcore.vsupply_decoder#branch * all_high
+meas tran i_ctrl avg v.xcore.vsupply_ctrl#branch from=85n to=405n
+meas tran i_decoder avg v.xcore.vsupply_decoder#branch from=85n to=405n
+meas tran i_xreset avg i_reset from=85n to=405n
+meas tran i_delay avg v.xcore.vsupply_delay#branch from=85n to=405n
+meas tran i_columns avg v.xcore.vsupply_columns#branch from=85n to=405n
+meas tran i_readout avg v.xcore.vsupply_readout#branch from=85n to=405n
+let i_control_ua = i_ctrl*1e6
+let i_decoder_ua = (i_decoder - i_xreset)*1e6
+let i_xreset_ua = i_xreset*1e6
+let i_columns_ua = i_columns*1e6
+let i_delay_readout_ua = (i_delay + i_readout)*1e6
+let i_split_sum_ua = i_control_ua + i_decoder_ua + i_xreset_ua + i_columns_ua + i_delay_readout_ua
+echo "i_control_ua = $&i_control_ua"
+echo "i_decoder_ua = $&i_decoder_ua"
+echo "i_xreset_ua = $&i_xreset_ua"
+echo "i_columns_ua = $&i_columns_ua"
+echo "i_delay_readout_ua = $&i_delay_readout_ua"
+echo "i_split_sum_ua = $&i_split_sum_ua"
 .endc
 .end

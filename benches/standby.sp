@@ -35,37 +35,59 @@ xload1 q1 0 0 vbench vbench qb1 sky130_fd_sc_hd__inv_1
 xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 
 * The default gmin of 1e-12 S would carry more than the cells' own leakage.
-* With no edge after 65 ns the step may grow to 50 ns (50 ps for the
-* convergence check).
-.param maxstep=50n
-.tran 0.5n 2u 0 {maxstep}
-.options klu gmin=1e-15
+* Once the clock stops the step grows to 1 ms, and the core relaxes to its
+* settled state over the 10 ms.
+.param maxstep=1m settle=10m
+.csparam settle={settle}
+.tran 0.5n {settle} 0 {maxstep}
+
+* Gear, because the trapezoidal rule rings on the supply current once the
+* steps grow (plus and minus 0.9 uA from one step to the next at ss, around
+* a mean of 0.4 nA).
+.options klu gmin=1e-15 method=gear
 
 .control
 set num_threads=1
-save vcore#branch
+save vcore#branch v.xcore.vsupply_ctrl#branch v.xcore.vsupply_decoder#branch
+save v.xcore.vsupply_delay#branch v.xcore.vsupply_columns#branch v.xcore.vsupply_readout#branch
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xcol{$column}.xc{$row}.q xcore.xcol{$column}.xc{$row}.qb
   end
 end
-echo "standby: checkerboard set, three idle edges, then the clock stops"
+echo "standby: checkerboard set, three idle edges, then the clock stops for $&settle s"
 run
 rusage totcputime
 
-* standby current over the last 0.5 us, and its change from the 0.5 us before
-meas tran i_core avg vcore#branch from=1.5u to=2u
-meas tran i_before avg vcore#branch from=1u to=1.5u
+* standby current over the last 45 % of the run, and its change from the
+* 45 % before
+let early = settle*0.1
+let middle = settle*0.55
+meas tran i_core avg vcore#branch from=$&middle to=$&settle
+meas tran i_before avg vcore#branch from=$&early to=$&middle
 let i_standby_ua = -i_core*1e6
 echo "i_standby_ua = $&i_standby_ua"
 let standby_drift_pct = abs(i_core - i_before)/abs(i_core)*100
 echo "standby_drift_pct = $&standby_drift_pct"
 
+* split by supply branch over the same window
+meas tran i_columns avg v.xcore.vsupply_columns#branch from=$&middle to=$&settle
+meas tran i_decoder avg v.xcore.vsupply_decoder#branch from=$&middle to=$&settle
+meas tran i_ctrl avg v.xcore.vsupply_ctrl#branch from=$&middle to=$&settle
+meas tran i_delay avg v.xcore.vsupply_delay#branch from=$&middle to=$&settle
+meas tran i_readout avg v.xcore.vsupply_readout#branch from=$&middle to=$&settle
+let standby_columns_ua = i_columns*1e6
+let standby_decoder_ua = i_decoder*1e6
+let standby_periphery_ua = (i_ctrl + i_delay + i_readout)*1e6
+echo "standby_columns_ua = $&standby_columns_ua"
+echo "standby_decoder_ua = $&standby_decoder_ua"
+echo "standby_periphery_ua = $&standby_periphery_ua"
+
 * split between the storage nodes of every cell
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q_end find v(xcore.xcol{$column}.xc{$row}.q) at=2u
-    meas tran qb_end find v(xcore.xcol{$column}.xc{$row}.qb) at=2u
+    meas tran q_end find v(xcore.xcol{$column}.xc{$row}.q) at=$&settle
+    meas tran qb_end find v(xcore.xcol{$column}.xc{$row}.qb) at=$&settle
     let split_pct = abs(q_end - qb_end)/vdd_level*100
     echo "split_pct = $&split_pct"
   end

@@ -122,8 +122,9 @@ Findings of the first review
        budget.
      - Moderate
      - 60 uA budget, taken from the reserve.
-     - power bench at tt, as one figure for the whole core. The split by
-       branch is not built (pending)
+     - power bench at tt, split by supply branch: the X reset (the
+       decoder's current while ALL is high) draws 105.5 uA, 1.8 times the
+       60 uA budget, and the whole core stays under 300 uA
    * - R14
      - A drawn column judged only in the models configuration gets no DRC,
        LVS or extraction.

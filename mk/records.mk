@@ -3,15 +3,19 @@
 RECORDS := build/records
 SIM     := signoff sim signoff/goa5t.toml
 
-.PHONY: converge march-step march-1mhz
+.PHONY: converge march-step march-1mhz crossings
 
-# whole-core benches at the default step and at 50 ps, at tt
+# whole-core benches at the default step and at 50 ps, at tt; standby
+# settles for 2 us at 50 ps, against 10 ms at its own step
 converge: netlist logic
 	@mkdir -p $(RECORDS)
 	for bench in march power clockheld standby; do \
 	    $(SIM) $$bench --corner tt | tee $(RECORDS)/converge_$${bench}_default.txt; \
+	done
+	for bench in march power clockheld; do \
 	    $(SIM) $$bench --corner tt --at maxstep=50p | tee $(RECORDS)/converge_$${bench}_50p.txt; \
 	done
+	$(SIM) standby --corner tt --at maxstep=50p --at settle=2u | tee $(RECORDS)/converge_standby_50p.txt
 
 # the march with a 1 MHz clock at tt
 march-1mhz: netlist logic
@@ -23,3 +27,12 @@ march-step: netlist logic
 	@mkdir -p $(RECORDS)
 	$(SIM) march --corner tt --at cycles=55 --at xtrtol=0,2,7 | tee $(RECORDS)/march_step.txt
 	$(SIM) march --corner tt --at cycles=55 --at maxstep=50p | tee $(RECORDS)/march_step_50p.txt
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+crossings: netlist
+	@mkdir -p $(RECORDS)
+	for bench in leakage retention disturb blbread hammer ctrl delay standby timing; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        | tee $(RECORDS)/crossings_$$bench.txt; \
+	done

@@ -141,7 +141,21 @@ In the CI run on a clean clone of commit 2ecd9f6 (2026-12-25, cut off by a resta
 ## Low nodes rise in standby at sf
 
 The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between the storage nodes of 69.2 % of the supply in the standby bench at sf, 1.62 V and 70 C, against the project's own floor of 80 %. Q sat at the supply, and QB of the cells holding 0 was at 0.50 V in row 0, 0.44 V in row 2 and 0.30 V in row 4. The leakage bench at sf and 70 C, with the low node held at 10 % of the supply and X free, gives a pull-down to pull-up ratio of 46.7, which should keep the node near ground. Two scratch reruns of the very same deck at sf (copied from that run's folder) disagreed with it and with each other: one saving only a few nodes gave QB = 0.023 V for the row-0 cell, with WE, WEB, BLB and the wordline at ground and X within 25 mV of ground; the identical deck gave a smallest split of 83.1 % and 98.6 % for that cell. So the figure came from the time steps, as in the held-clock bench, not from the cell: the bench crossed 32 write cycles with steps of up to 0.5 ns and the default trtol of 7, and the operating point at sf needed the transient fallback after gmin and source stepping failed. The standby bench now runs with trtol = 1, and in the CI runs on a clean clone of commits 2ecd9f6 and c4ffb89 (2026-12-25) its smallest split was 103.3 % (ff) and 104.0 % at sf, with every split above 100 % because the low nodes sit below ground. Why two runs of one deck differ has not been found.
- The bench has since been rebuilt. It no longer writes the checkerboard through 32 cycles and measures while the low nodes relax from below ground. It sets the checkerboard on every cell with a `.ic` (benches/core_ic_checker.inc), clocks three idle edges to settle the input flops, stops the clock, and lets the step grow to 50 ns. It takes the current over the last 0.5 us with gmin at 1e-15 S, and prints its change from the 0.5 us before as `standby_drift_pct` (row standby_settled, at most 1 %). At sf the drift was 0.34 % and the current 0.033 uA, at ff 0.0055 % and 0.928 uA (`signoff sim signoff/goa5t.toml standby --corner sf` and `--corner ff`, the deck of commit 55f2fa9 on the core of commit a7caafd, which lacks only the periphery wire capacitors). The bench now takes about 2 minutes of CPU instead of 14.5.
+ The bench has since been rebuilt. It no longer writes the checkerboard through 32 cycles and measures while the low nodes relax from below ground. It sets the checkerboard on every cell with a `.ic` (benches/core_ic_checker.inc), clocks three idle edges to settle the input flops, and stops the clock, with gmin at 1e-15 S.
+
+## Standby current rang under the trapezoidal rule
+
+With the clock stopped after 65 ns and the step allowed to grow to 50 ns, the standby bench gave a change of 71 % at ss and 1.3 % at fs between the two halves of its last microsecond (row standby_settled, at most 1 %, CI run on a clean clone of commit 380019e, schematic). The supply current written out from a copy of the deck at ss (2026-12-25, schematic) alternated between +0.9 uA and -0.9 uA from one time point to the next, and the 0.41 nA that the bench printed was the small difference of those swings. That is the trapezoidal rule ringing on the capacitor currents once the steps grow, not a current of the circuit. With Gear integration the same copy gave a smooth current, 3.9 nA at 63 ns falling to 0.28 nA at 2 us, so the core was also still relaxing.
+
+The bench now integrates with Gear, lets the step grow to 1 ms, and runs for 10 ms (`settle`). It takes the standby current over the last 45 % of the run and prints its change from the 45 % before. At ss the current is flat at 0.151 nA from about 20 us on. The bench also prints the current of each supply branch of the core (columns with their cells, decoder, and the control, delay line and readout together), which adds up to the total. Run with `signoff sim signoff/goa5t.toml standby` at each corner on 2026-12-25 (schematic, this commit):
+
+| Corner | Standby current (uA) | Change (%) | Columns, decoder, rest (uA) | Smallest split (%) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.00769 | 0.028 | 0.00726, 0.00010, 0.00034 | 98.49 | 78 |
+| ss | 0.000151 | 0.051 | 0.000041, 0.000019, 0.000091 | 99.52 | 39 |
+| ff | 0.925 | 0.00005 | 0.919, 0.0016, 0.0044 | 98.68 | 115 for ff and fs |
+| fs | 0.00998 | 0.0026 | 0.00874, 0.00027, 0.00097 | 98.27 | |
+| sf | 0.0312 | 0.0002 | 0.0288, 0.00038, 0.0020 | 98.50 | 76 |
 
 ## The march costs more than its CPU budget
 
@@ -227,3 +241,18 @@ Scratch runs of the hammer deck at ss, first read of 0, from WL0 to BL at half t
 ## Retention bench dropped the cells that lost their state
 
 The retention bench printed a cell's low and high node only when the high node was more than half the supply above the low node. A flipped or collapsed cell then dropped out of `low_pct` and `high_pct`, so hold_low and hold_high could pass while a sample lost its data. Every cell of every sample now prints both figures, and `lost_cells` counts the cells whose high node is not more than half the supply above the low node (row retention_lost, exactly 0). The count is checked by `tclsh tests/run_retention.tcl` (row retention_count_tests), which runs the bench's own control block on netlists of fixed node voltages from tests/cases/retention: known answers with the worst node in a cell that stores 0 and in one that stores 1, a flipped cell of each kind, a cell at the symmetric point, a split of exactly half the supply, a missing node (ngspice must stop) and a garbled or empty case (the reader must refuse it).
+
+## X reset over its budget
+
+The core now carries a 0 V source on the supply of each block kind (control, decoder, delay line, columns, readout), and the power bench prints the current of each, with the decoder's current while ALL is high taken as the X reset. At tt (`signoff sim signoff/goa5t.toml power --corner tt`, 2026-12-25, schematic, 133 s of CPU) the parts add up to the total of 281.9 uA:
+
+| Part | Budget (uA) | Power bench (uA) |
+|---|---|---|
+| Input flops, clock and control | 80 | 65.2 |
+| Decoder and the selected wordline | 30 | 25.9 |
+| X reset of all 16 wordlines | 60 | 105.5 |
+| Columns (WE, WEB, BLB, BL) | 60 | 74.8 |
+| Delay line and readout | 30 | 10.5 |
+| Reserve | 40 | 18.1 left |
+
+The X reset draws 1.8 times its budget, because each wordline now carries sixteen N3 gates of 2.5/0.15 um against the minimum N3 that the budget assumed, and the columns draw 25 % more, because N1 and N2 (1.5/0.2 um) load WE and WEB. The total stays under the active row's 300 uA, so the budget lines were not held as rows, and N3 cannot grow further without a shorter X reset pulse or smaller wordline drivers.
