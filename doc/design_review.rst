@@ -269,12 +269,12 @@ single devices at one corner, with a profile of the march on cut copies.
      - The standby and active rows judged less than the whole macro, and
        the standby current was taken while the low nodes still relaxed.
      - Moderate
-     - Standby taken from a set checkerboard after three idle edges, with
-       gmin at 1e-15 S and its drift over the last microsecond printed.
-       The periphery wire estimates (goa5t_periwire) are part of the core.
-     - rows standby, standby_settled and active. standby_settled is missed
-       at ss and fs, where the current is below 10 nA, and goa5t_cal's
-       current is still missing (both pending)
+     - Standby taken from a set checkerboard after three idle edges and
+       10 ms of settling under Gear integration, with gmin at 1e-15 S, and
+       its drift over the second half of the run printed. The periphery
+       wire estimates (goa5t_periwire) are part of the core.
+     - rows standby, standby_settled and active, met at every corner.
+       goa5t_cal's current is still missing (pending, cal-current)
    * - L7
      - The read-0 disturb margin was thin and unsampled.
      - Serious
@@ -288,3 +288,113 @@ single devices at one corner, with a profile of the march on cut copies.
        that must fail, known-answer decks for the access, strobe peak,
        delay step and worst-of picks.
      - `make logic-test measure-test runner-test`
+
+Review of the tracking bias for the strobe
+------------------------------------------
+
+A change to goa5t_delayline was reviewed before it was built, by one
+reviewer who was given only the specification and the change. The change
+proposed an nfet_01v8_lvt replica follower from VDD (gate and drain at VDD)
+making a node VF that copies the BLB ceiling, loaded by an nfet sink
+switched by EN and clamped to ground while EN is low, with every stage
+starved on its falling edge by an lvt foot gated by VF, and the switched MIM
+loads kept. The reviewer worked each process corner at 1.62 V and 1.98 V, at
+0 C and 70 C, with single-device ngspice runs (an N3-sized follower charging
+35 fF, a 1/0.15 um lvt foot discharging 20 fF, a 0.42/0.15 um nfet switch
+into a MIM) and hand estimates, and wrote no project file. The proposal was
+not built as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With EN low the clamp fights the replica, whose gate and drain sit at
+       VDD: 198 to 492 uA into the bias, VF only down to 0.29 to 0.43 V.
+     - Must fix
+     - Drive the replica from EN, and measure the EN-low current at the
+       block's supply pin.
+     - not built (pending, supply-drift)
+   * - B2
+     - The EN NAND before the stages and the and2 after them make the
+       stages' edges rise on START, so a starved falling edge delays the
+       reset, not the strobe, and the first stage floats with EN low.
+     - Must fix
+     - Turn the chain's polarity round so that the starved edge makes the
+       strobe and a pfet holds every idle node.
+     - not built (pending, supply-drift)
+   * - B3
+     - An nfet switch charges its MIM only to VDD less a threshold. At fs
+       and 1.62 V every code gives the same delay, and the load depends on
+       how long the stage sat idle.
+     - Must fix
+     - Transmission-gate switches or a structure with a full swing.
+     - not built (pending, supply-drift)
+   * - B4
+     - The read of 0 slows 4.2 times at ff and 2.5 times at ss from 1.98 V
+       to 1.62 V, and at 1.98 V it is faster at fs than at ss, so a part of
+       it is PMOS-limited (MPW raising WE), which an NMOS-only bias does
+       not copy.
+     - Must fix
+     - Split the read by segment and let the bias copy the part that sets
+       its supply dependence.
+     - not built (pending, supply-drift)
+   * - B5
+     - One guard step must cover the mismatch of the read, the tracking
+       error, temperature and the bias's own mismatch. At ss, 0 C and
+       1.62 V about 1.45 ns would be needed, and code 6 would then break
+       the 8 ns access.
+     - Must fix
+     - A step budget over all four, checked against the access limit.
+     - not built (pending, supply-drift and mismatch-read)
+   * - B6
+     - An nfet sink gated by EN carries 7.6 to 21.9 uA, growing with the
+       supply, and leaves the foot 0.10 V of headroom at fs, 0 C, 1.62 V.
+     - Should fix
+     - A small sink current that does not grow with the supply.
+     - not built (pending, supply-drift)
+   * - B7
+     - One sigma of the foot's threshold moves the stage delay by about
+       20 % at 1.62 V and 4.5 % at 1.98 V, and calibration removes it only
+       at the supply of start-up.
+     - Should fix
+     - Size the replica and the feet for matching, and sample the drift
+       bench.
+     - not built (pending, supply-drift)
+   * - B8
+     - At fs and 1.98 V the read is 41 % slower at 70 C than at 0 C while
+       the line is 5 % faster, and the planned drift bench held
+       temperature fixed.
+     - Should fix
+     - Cross supply and temperature between calibration and read, in both
+       directions.
+     - not built (pending, supply-drift)
+   * - B9
+     - The 1 ns lead of EN over START is shortest at ff and 1.98 V, and a
+       weak sink let VF overshoot by 0.12 V.
+     - Should fix
+     - Show settling at ff and 1.98 V, from above and below, as a delay
+       error.
+     - not built (pending, supply-drift)
+   * - B10
+     - Body effect of the replica adds a few tens of millivolts of error.
+     - Note
+     - Give the replica N3's width and length.
+     - not built
+   * - B11
+     - The sink's current takes 4 to 11 uA of the delay line and
+       readout's 30 uA.
+     - Note
+     - A small sink.
+     - not built
+   * - B12
+     - The stages share VF, so one foot's edge can kick the next stage's
+       bias.
+     - Note
+     - Check with the real foot sizes, or a local capacitor on VF.
+     - not built
