@@ -189,7 +189,7 @@ Every whole-core bench was run at tt with its own step control and again with st
 | Bench, commit | Own step control | Result | With 50 ps steps | CPU, own and 50 ps |
 |---|---|---|---|---|
 | power, a7caafd | up to 2 ns, bypass | 228.15 uA | 227.05 uA (0.5 % apart) | not timed |
-| standby, 55f2fa9 | up to 50 ns after the last edge | 0.0077374 uA | 0.0077034 uA (0.4 % apart) | 133 s and 1206 s |
+| standby, c1f3545 | Gear, up to 1 ms after the last edge, 10 ms | 0.0076883 uA | 0.0076717 uA over 2 us (0.2 % apart) | 78 s and 914 s |
 | clockheld, 55f2fa9 | up to 20 ns, trtol 1, bypass | 128 bits, 100 % | 128 bits, 99.9999 % | 402 s and 5332 s |
 
 The march is in the section before.
