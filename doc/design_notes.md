@@ -256,3 +256,16 @@ The core now carries a 0 V source on the supply of each block kind (control, dec
 | Reserve | 40 | 18.1 left |
 
 The X reset draws 1.8 times its budget, because each wordline now carries sixteen N3 gates of 2.5/0.15 um against the minimum N3 that the budget assumed, and the columns draw 25 % more, because N1 and N2 (1.5/0.2 um) load WE and WEB. The total stays under the active row's 300 uA, so the budget lines were not held as rows, and N3 cannot grow further without a shorter X reset pulse or smaller wordline drivers.
+
+## Crossings of the specification's ranges
+
+The corners of the sign-off run hold the slow process at 1.62 V and 0 C and the fast one at 1.98 V and 70 C, with the passives following the transistors. `make crossings` runs each block's shortest bench, without mismatch, at four crossings that the ranges also allow: ss at 1.98 V and 0 C (slow and cold at the high supply), ff at 1.62 V and 70 C (fast and hot at the low supply), and ss and ff with the passives at the opposite extreme (benches/crossings.toml). The run of 2026-12-25 (commit c1f3545, schematic) met every row that the benches carry there except access_leak_ratio, which is missed at the sign-off corners too (pending):
+
+| Crossing | Self-refresh ratio, 0 C and 70 C | Low node, retention (%) | WL to BL (ns) | Delay step (ns) | Core timing rows |
+|---|---|---|---|---|---|
+| ss, 1.98 V, 0 C | 1.86, 3.84 | 9.57 | 0.46 | 0.36 | met |
+| ff, 1.62 V, 70 C | 762, 21.6 | 1.37 | 0.61 | 0.36 | met |
+| ss, 1.62 V, 0 C, passives low | 86.6, 4.02 | 2.36 | 1.41 | 0.54 | met |
+| ff, 1.98 V, 70 C, passives high | 237, 19.9 | 1.32 | 0.27 | 0.26 | met |
+
+The hammer and disturb benches read every cell right at all four, and the standby current settled (at most 0.13 % of change). The one case that stops working is retention at ss, 1.98 V and 0 C, whose low node sits at 9.57 % of the supply even without mismatch. Over 40 samples it reaches 14.8 % (224 of 1280 cell figures above 10 %, no cell lost) at 0 C and 3.2 % at 70 C (`signoff sim benches/crossings.toml retention --corner ss_cold_high --samples 40`, 34 s of CPU). The slow NMOS drivers pull the low node down with 4.6 fA while the pfet's gate-induced leakage, which grows with the supply, pushes 2.5 fA up. That case is now the row hold_low_crossed, at both supply extremes in the fast and slow corners, and it stays on the pending list.
