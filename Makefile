@@ -33,12 +33,23 @@ runner-test: logic
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Sign off every configuration, then print what is still open
+# Sign off every configuration, then print what is still open. The
+# configurations run side by side, because the core's marches leave cores
+# free for the column, and each one's log is printed when all have ended.
 test: netlist layout generated-check logic-test measure-test runner-test column-test
-	@status=0; \
+	@mkdir -p build/test; \
+	status=0; jobs=""; \
 	for config in $(CONFIGS); do \
+	    log=build/test/$$(basename $$config .toml).log; \
+	    echo "test: signoff run $$config, log in $$log"; \
+	    signoff run $$config > $$log 2>&1 & \
+	    jobs="$$jobs $$!:$$config:$$log"; \
+	done; \
+	for job in $$jobs; do \
+	    pid=$${job%%:*}; rest=$${job#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+	    wait $$pid || status=1; \
 	    echo "test: signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat $$log; \
 	done; \
 	echo "test: open items (signoff/pending)"; \
 	cat signoff/pending; \
