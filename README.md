@@ -117,7 +117,7 @@ Run the main job, the march at the typical corner (netlists and logic are built 
 make netlist logic && signoff sim signoff/goa5t.toml march --corner tt
 ```
 
-Run the tests, which build everything from source, run the project's own tests and `signoff run` on every configuration in signoff/, then print the pending list:
+Run the tests, which build everything from source, run the project's own tests and `signoff run` on every configuration in signoff/ side by side (each log goes to build/test/ and is printed when all have ended), then print the pending list:
 
 ```
 make test
@@ -144,6 +144,7 @@ Runs too long for CI are make targets that leave their output in build/records:
 | converge | march, power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
 | march-step | the first 55 cycles of the march at tt with ngspice's own trtol, with xtrtol 2 and 7, and with 50 ps steps |
 | march-1mhz | the march at tt with a 1 MHz clock |
+| crossings | each block's shortest bench at ss with 1.98 V and 0 C, at ff with 1.62 V and 70 C, and at both with the passives at the opposite extreme (benches/crossings.toml) |
 
 ## Layout of the repository
 
