@@ -7,7 +7,7 @@ XSCHEM    := HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMR
 BLOCKS    := $(basename $(notdir $(wildcard xschem/goa5t_*.sch)))
 NETLISTS  := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist generated-check measure-test runner-test test clean
+.PHONY: all netlist generated-check measure-test drift-test runner-test test clean
 
 all: netlist
 
@@ -27,6 +27,10 @@ measure-test:
 	tclsh tests/run_measure.tcl
 	tclsh tests/test_strobe_peak.tcl
 
+# Run the known-answer tests of the drift bench's read count
+drift-test:
+	tclsh tests/run_drift_reads.tcl
+
 # Check that the test runners count a must-fail case refused for another reason as a failure
 runner-test: logic
 	tclsh tests/check_runners.tcl
@@ -34,7 +38,7 @@ runner-test: logic
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Sign off every configuration, then print what is still open
-test: netlist layout generated-check logic-test measure-test runner-test column-test
+test: netlist layout generated-check logic-test measure-test runner-test column-test drift-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "test: signoff run $$config"; \

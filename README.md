@@ -76,10 +76,11 @@ All figures below come from the CI run on a clean clone of commit 380019e (2026-
 | cycle_end (own) | at most 19.7 ns | 13.66 ns at ss, met | timing |
 | core_read1 (own) | at least 90 % | 100 %, met | timing |
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
+| drift_errors (own) | 0 reads | 0 in every direction at every corner, met (`signoff sim`, not yet in a CI run) | drift |
 | standby_settled (own) | at most 1 % | 0.003 % at ff, 71 % at ss, missed (pending) | standby |
 | standby_split (own) | at least 80 % | 99.9 % at sf, met | standby |
 
-CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run took 3979 s of wall time and 482 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run). That run ended in SIGNOFF FAIL for goa5t, because standby_settled, new in that commit, was missed at ss and fs and not yet listed. It is listed now, and the later commits change only the pending list and the documents. The column ended in SIGNOFF OPEN.
+CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s, and the drift bench took 169 to 182 s at each corner (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run took 3979 s of wall time and 482 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run). That run ended in SIGNOFF FAIL for goa5t, because standby_settled, new in that commit, was missed at ss and fs and not yet listed. It is listed now, and the later commits change only the pending list and the documents. The column ended in SIGNOFF OPEN.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
@@ -131,6 +132,7 @@ The project's own tests take a few seconds and can be run alone:
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
 | measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp, and the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes |
 | column-test | the column bench's read count (benches/column_reads.tcl) against known answers and garbled input |
+| drift-test | the drift bench's read count (benches/drift_reads.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
 
 A case that must fail names the reason it must be refused for (`must_fail REASON`, a regular expression that the runner's message must match), so a simulation that never ran or a garbled deck is never taken for the expected fault.

@@ -100,7 +100,53 @@ The calibration picks its code at the supply and temperature of start-up, and no
 | fs, 0 C | 0.37 to 1.78 | 0.91 to 1.45 | 0.87 |
 | fs, 70 C | 0.52 to 1.49 | 0.93 to 1.38 | 0.52 |
 
-The read path slows 2 to 4.8 times, because the follower ceiling of BLB falls with the supply, while the current-starved stages slow only about 1.6 times. At fs and 0 C the loss is twice the 0.44 ns guard step at 1.62 V, so a code calibrated at 1.98 V would read 0s as 1s after the supply falls to 1.62 V. Not fixed yet. The delay stages need a bias that follows the BLB ceiling (VDD less an lvt threshold with body effect), and a drift bench must calibrate at each extreme and read at the others. Both are on the pending list.
+The read path slows 2 to 4.8 times while the current-starved stages slow only about 1.6 times. From these figures alone, a code calibrated at 1.98 V at fs and 0 C was expected to read 0s as 1s after the supply falls to 1.62 V, because the loss is twice the 0.44 ns guard step there.
+
+### Where the read spends its time
+
+The read was split by segment with a scratch copy of blbread that also probes WE and the cell's X node (schematic, every process at 0 C and 70 C, both supplies). In blbread, RD rises 0.60 ns before the wordline, so WE is already on its way up when WL rises. The times below are from WL at half the supply, at 0 C.
+
+| Process | WE when WL rises (V), 1.98 / 1.62 V | WL to BLB at 0.45 V (ns), 1.98 / 1.62 V | BLB at 0.45 V to BL at half supply (ns), 1.98 / 1.62 V |
+|---|---|---|---|
+| ss | 1.14 / 0.40 | 0.16 / 0.85 | 0.31 / 0.56 |
+| ff | 1.39 / 0.55 | 0.06 / 0.58 | 0.10 / 0.28 |
+| sf | 1.23 / 0.40 | 0.08 / 0.78 | 0.12 / 0.26 |
+| fs | 1.39 / 0.55 | 0.10 / 0.68 | 0.25 / 0.76 |
+
+At 1.98 V, WE is above 1.1 V when the wordline opens, so BLB follows at once and the NMOS sense stage sets the read. At 1.62 V, WE has reached only 0.40 to 0.55 V, and most of the read is spent waiting for the weak pull-up MPW (pfet_01v8, L = 0.5 um) to raise WE, and with it X and BLB, past the follower's threshold. That segment grows 5 to 10 times between the supplies, while BLB to BL grows 2 to 3 times. The supply dependence of the read therefore comes mostly from a long-channel PMOS charging the N1 gates at low headroom, and an NMOS-only bias that follows the BLB ceiling would not copy it.
+
+### The drift bench
+
+The drift bench (benches/drift.sp, row drift_errors) reads two schematic columns with their wire estimates, sharing 16 wordline drivers and eight delay lines, one for each code, each with a capture flop per column behind the column's mux. DSTART and DEN come from and2_1 gates as in the control block, and every edge keeps the windows of the column bench (the core at ss with code 7), so every code strobes inside START. The rows other than row 15 hold 1 in one column and 0 in the other, row 15 the opposite. Cycle 0 is a dummy read, cycle 1 reads row 15 (in the first column the calibration read, a 0 against 15 ones) and the next 15 cycles read the other rows, so 32 reads cover every bit in both values. One ngspice run per corner repeats this at 1.98 V and 1.62 V, at 0 C and 70 C, through `alterparam`, `reset` and `option temp`. benches/drift_reads.tcl takes the first passing code plus one at each condition from the calibration read, reads every condition at every calibrated code, and prints the wrong reads of each of the 16 directions (same condition included) as `drift_errors`. Its known answers are in tests/run_drift_reads.tcl (`make drift-test`).
+
+Two details of the bench matter. The first read after the operating point passed one code earlier than the same read in later cycles (tt, 1.98 V, 0 C), so the bench starts with a dummy read. A strobe edge and a data edge at 100 ps steps with trtol 1 fall within 10 ps of a run with 20 ps steps, at half the CPU time, while 50 ps steps with the default trtol moved the calibration read at tt, 1.62 V to the next code.
+
+With the present delay line every direction reads all 32 bits right at every corner (`signoff sim signoff/goa5t.toml drift` at each corner, schematic, the bench as first committed on top of ff5b8d9). The first passing code of the calibration read is:
+
+| Process | 1.98 V, 0 C | 1.62 V, 0 C | 1.98 V, 70 C | 1.62 V, 70 C | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 2 | 2 | 1 | 1 | 182 |
+| ss | 1 | 2 | 1 | 2 | about 174 |
+| ff | 2 | 1 | 2 | 1 | about 169 |
+| sf | 2 | 2 | 2 | 1 | about 169 |
+| fs | 2 | 2 | 1 | 2 | about 174 |
+
+CPU times are user time on one thread per run. ss and fs ran together (347 s for both), as did ff and sf (338 s). No direction fails, because the first passing code moves by at most one step between any two conditions. In the worst direction of every corner, though, that step is the guard step. At ss a code calibrated at 1.98 V (code 2) is the first passing code at 1.62 V, at fs the same holds from 1.98 V, 70 C to 1.62 V, and at ff and sf from 1.62 V to 1.98 V. No step is then left for the mismatch of the other 248 bits (section on one guard step below), so a macro with a slow bit would fail after such a move. The drift bench has no mismatch samples yet, and that combination is what the tracking bias must fix.
+
+### A replica of the read path
+
+Scratch runs of a cut drift bench (dummy read, calibration read and one read of 0 against zeros, the same four conditions, schematic, decks outside the project) tried a delay line that copies the read path instead of starving inverter stages. The strobe starts when START and EN are both high. A copy of MPW (pfet_01v8 1.2/0.5 um, gate from a nand2_1) charges a replica WE loaded by N1-type gates (nfet_01v8_lvt, L = 0.2 um, source and drain grounded) and a MIM wire estimate. The code loads are MIM capacitors of binary weights on that node, switched by transmission gates so that they swing the full supply. A copy of N1 (drain at VDD) and of N3 (gate EN) drives a replica BLB with the junctions of 15 off N3 devices, a clamp and a copy of the sense device, whose BL copy is precharged while idle. An inverter and the and2_2 with START give STRB. With EN low every path is off, and with EN high and START low the replica WE is held at ground, so nothing flows either.
+
+The table gives, for each attempt, the calibration read's crossing of half supply against the strobe of each code as a fractional code (data less code 0, over the step at code 0 to 1) at 1.98 V 0 C, 1.62 V 0 C, 1.98 V 70 C and 1.62 V 70 C. A calibration keeps its guard step under a move as long as this figure changes by much less than one.
+
+| Line | ss | fs | ff | sf | tt |
+|---|---|---|---|---|---|
+| present line | 0.61, 1.11, 0.57, 0.87 | 0.93, 1.50, 0.82, 1.12 | 1.23, 0.83, 1.13, 0.77 | 0.92, 0.85, 0.89, 0.74 | 0.87, 0.97, 0.83, 0.83 |
+| replica, 16 N1 gates, 18 fF units | -1.79, -1.47, -1.96, -1.69 | | | | |
+| replica, 8 N1 gates, 10 fF units | -1.16, -0.88, -1.26, -1.20 | | | | |
+| replica, 4 N1 gates, 8 fF units | -0.39, -0.13, -0.51, -0.35 | -0.19, -0.21, -0.38, -0.45 | 0.25, -0.56, 0.05, -0.77 | -0.03, -0.25, -0.15, -0.55 | -0.11, -0.25, -0.25, -0.59 |
+
+Over the four conditions the present line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error, and a replica started from EN, which rises with RD, is the next attempt. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the present line.
 
 ## Wordline off too close to the end of RD or WR at fast corners
 
