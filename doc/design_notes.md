@@ -146,7 +146,7 @@ The table gives, for each attempt, the calibration read's crossing of half suppl
 | replica, 8 N1 gates, 10 fF units | -1.16, -0.88, -1.26, -1.20 | | | | |
 | replica, 4 N1 gates, 8 fF units | -0.39, -0.13, -0.51, -0.35 | -0.19, -0.21, -0.38, -0.45 | 0.25, -0.56, 0.05, -0.77 | -0.03, -0.25, -0.15, -0.55 | -0.11, -0.25, -0.25, -0.59 |
 
-Over the four conditions the present line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error, and a replica started from EN, which rises with RD, is the next attempt. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the present line.
+Over the four conditions the present line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error. Starting the replica from EN instead, which rises about 1 ns before START as RD does in the core, was worse: with 8 N1 gates it gave 4.80, 0.29, 4.86 and 0.61 at ff, because at 1.98 V its WE copy has finished its ramp before the wordline opens, while at 1.62 V it has not. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the present line.
 
 ## Wordline off too close to the end of RD or WR at fast corners
 
