@@ -9,8 +9,9 @@ goa5t march with start-up calibration
 
 * Maximum time step (50 ps for the convergence check), clock period and
 * run length. xtrtol serves the step-control record in the design notes,
-* where 0 leaves ngspice's own choice.
-.param maxstep=2n period=20n cycles=825 xtrtol=0
+* where 0 leaves ngspice's own choice. Steps of at most 100 ps took less
+* CPU than steps of up to 2 ns over the first 55 cycles at tt.
+.param maxstep=100p period=20n cycles=825 xtrtol=0
 .csparam maxstep={maxstep}
 .csparam period={period}
 .csparam tstop={cycles*period}

@@ -226,6 +226,18 @@ Three attempts to cut the cost per time point were measured on the first 55 cycl
 
 At tt the trial read of word 31 at code 1 sits within a few picoseconds of its strobe, so the calibrated code moves between 2 and 3 with any change of step control of the deck. At equal codes the settings agree within 0.6 % (code 2) and 2.3 % (code 3) in access time, and every read of the checkerboard is right in all of them, but no setting holds the calibrated code against the reference, so the march's step control is not shown to be converged in the sense that no read changes. The cut took 25 % less CPU than the reference, and the looser settings would save up to 57 %, which does not reach the 45-minute target either. The kept settings stay, and both the target and the convergence of the calibration read at tt are on the pending list.
 
+The same cut was run again with the resized cell (commit dc67ca9, 2026-12-25, schematic, `signoff sim signoff/goa5t.toml march --corner tt --at cycles=55` with the settings below). The CPU times are user time from /usr/bin/time around one `signoff sim` each, and the two runs marked a and b ran side by side, so their times compare directly:
+
+| Step control | CPU (s) | Calibrated code | t_access_ns |
+|---|---|---|---|
+| trtol 1 (forced), steps up to 2 ns, bypass | 1449 (b), 1393 | 2 | 3.0137, 3.0358 |
+| the same with steps up to 100 ps (kept) | 997 (a), 869 | 2 | 3.0124, 3.0371 |
+| the same with steps up to 50 ps (reference) | 1184 | 2 | 3.0143, 3.0407 |
+| `xtrtol=2`, steps up to 2 ns | 1176 | 2 | 3.0338, 3.0515 |
+| `xtrtol=2`, steps up to 50 ps | 793 | 2 | 3.0255, 3.0520 |
+
+With the resized cell every setting calibrates to code 2, the same as the reference, and the kept setting's access times lie within 0.11 % of it. Steps of at most 100 ps took 31 % less CPU than steps of up to 2 ns in the side-by-side pair, so the march now runs with them. Why the longer steps cost more has not been looked into. The runs that were not side by side shared the cores with three to seven other simulations, so their times scatter by about 15 %.
+
 In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the march took 60 minutes of CPU at tt and 57 to 60 minutes at the other corners (sampled every 20 s), and every corner calibrated to code 2. That CI run took 3979 s of wall time and 482 minutes of CPU on eight cores, against 5204 s for the last CI run before this work. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
 
 ## Step control of the whole-core benches
