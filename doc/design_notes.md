@@ -219,12 +219,12 @@ Three attempts to cut the cost per time point were measured on the first 55 cycl
 
 | Step control | CPU (min) | Calibrated code | t_access_ns |
 |---|---|---|---|
-| trtol 1 (forced), steps up to 2 ns, bypass (kept) | 14.8 | 3 | 3.439, 3.459 |
+| trtol 1 (forced), steps up to 2 ns, bypass | 14.8 | 3 | 3.439, 3.459 |
 | the same with steps up to 50 ps (reference) | 18.8 | 2 | 3.016, 3.041 |
 | `xtrtol=2` | 11.1 | 2 | 3.020, 3.059 |
 | `xtrtol=7` | 6.4 | 3 | 3.517, 3.529 |
 
-At tt the trial read of word 31 at code 1 sits within a few picoseconds of its strobe, so the calibrated code moves between 2 and 3 with any change of step control of the deck. At equal codes the settings agree within 0.6 % (code 2) and 2.3 % (code 3) in access time, and every read of the checkerboard is right in all of them, but no setting holds the calibrated code against the reference, so the march's step control is not shown to be converged in the sense that no read changes. The cut took 25 % less CPU than the reference, and the looser settings would save up to 57 %, which does not reach the 45-minute target either. The kept settings stay, and both the target and the convergence of the calibration read at tt are on the pending list.
+At tt the trial read of word 31 at code 1 sits within a few picoseconds of its strobe, so the calibrated code moves between 2 and 3 with any change of step control of the deck. At equal codes the settings agree within 0.6 % (code 2) and 2.3 % (code 3) in access time, and every read of the checkerboard is right in all of them, but no setting holds the calibrated code against the reference, so the march's step control is not shown to be converged in the sense that no read changes. The cut took 25 % less CPU than the reference, and the looser settings would save up to 57 %, which does not reach the 45-minute target either. At that commit the settings were kept, and the convergence of the calibration read at tt was listed as open.
 
 The same cut was run again with the resized cell (commit dc67ca9, 2026-12-25, schematic, `signoff sim signoff/goa5t.toml march --corner tt --at cycles=55` with the settings below). The CPU times are user time from /usr/bin/time around one `signoff sim` each, and the two runs marked a and b ran side by side, so their times compare directly:
 
