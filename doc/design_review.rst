@@ -264,7 +264,9 @@ single devices at one corner, with a profile of the march on cut copies.
      - The strobe delay line does not track the read path over supply.
      - Serious
      - A bias that follows the BLB follower ceiling.
-     - not built (pending, supply-drift)
+     - drift bench, row drift_errors, met with the present line. The bias
+       is not built, and the supply move spends the guard step (pending,
+       supply-drift)
    * - L6
      - The standby and active rows judged less than the whole macro, and
        the standby current was taken while the low nodes still relaxed.
@@ -343,7 +345,9 @@ not built as written.
      - Must fix
      - Split the read by segment and let the bias copy the part that sets
        its supply dependence.
-     - not built (pending, supply-drift)
+     - the split was run on a copy of blbread: at 1.62 V the weak MPW
+       raising WE sets the read. The bias is not built (pending,
+       supply-drift)
    * - B5
      - One guard step must cover the mismatch of the read, the tracking
        error, temperature and the bias's own mismatch. At ss, 0 C and
@@ -373,7 +377,8 @@ not built as written.
      - Should fix
      - Cross supply and temperature between calibration and read, in both
        directions.
-     - not built (pending, supply-drift)
+     - drift bench, row drift_errors, in all 16 directions between 1.62 and
+       1.98 V and 0 and 70 C at every corner, without mismatch samples
    * - B9
      - The 1 ns lead of EN over START is shortest at ff and 1.98 V, and a
        weak sink let VF overshoot by 0.12 V.
