@@ -10,7 +10,7 @@ array set size {
     MPW_W 1.2    MPW_L 0.5
     MNA_W 1.0    MNA_L 0.15
     MNB_W 1.0    MNB_L 0.15
-    MCLAMP_W 2.0 MCLAMP_L 0.15
+    MCLAMP_W 4.0 MCLAMP_L 0.15
     MPCH_W 0.84  MPCH_L 0.15
     MEVAL_W 2.0  MEVAL_L 0.15
 }

@@ -121,8 +121,8 @@ mos n 600 200 MNB nfet_01v8 1.0 0.15 PULLDOWN RDB VSS VSS \
     "Second half of the WE pull-down stack"
 
 # Clamp BLB
-mos n 1000 -200 MCLAMP nfet_01v8 2.0 0.15 BLB RDB VSS VSS \
-    "Sinks the write current of N1 and N3 with BLB held within tens of mV"
+mos n 1000 -200 MCLAMP nfet_01v8 4.0 0.15 BLB RDB VSS VSS \
+    "Sinks the write current through N3 with BLB held within tens of mV. W=4 because at 2 um BLB rose 0.15 V against the 3 um pfets and writes failed at ss"
 
 # Precharge and evaluate BL
 mos p 1000 -60 MPCH pfet_01v8 0.84 0.15 BL PCH_B VDD VDD \
