@@ -44,10 +44,12 @@ xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save vcore#branch
+* Column 15 is extracted and flat, so its cell nodes are xcN_q and xcN_qb
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     save xcore.xcol{$column}.xc{$row}.q xcore.xcol{$column}.xc{$row}.qb
   end
+  save xcore.xcol15.xc{$row}_q xcore.xcol15.xc{$row}_qb
 end
 echo "standby: checkerboard set, three idle edges, then the clock stops"
 run
@@ -63,12 +65,16 @@ echo "standby_drift_pct = $&standby_drift_pct"
 
 * split between the storage nodes of every cell
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     meas tran q_end find v(xcore.xcol{$column}.xc{$row}.q) at=2u
     meas tran qb_end find v(xcore.xcol{$column}.xc{$row}.qb) at=2u
     let split_pct = abs(q_end - qb_end)/vdd_level*100
     echo "split_pct = $&split_pct"
   end
+  meas tran q_end find v(xcore.xcol15.xc{$row}_q) at=2u
+  meas tran qb_end find v(xcore.xcol15.xc{$row}_qb) at=2u
+  let split_pct = abs(q_end - qb_end)/vdd_level*100
+  echo "split_pct = $&split_pct"
 end
 .endc
 .end

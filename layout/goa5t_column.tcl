@@ -15,8 +15,10 @@ array set size {
     MEVAL_W 2.0  MEVAL_L 0.15
 }
 
+# Cell name, goa5t_column15 for the core's column 15
+set topcell [expr {[info exists env(COLUMN_CELL)] ? $env(COLUMN_CELL) : "goa5t_column"}]
 set root [file dirname [file dirname [file normalize [info script]]]]
-set out [expr {[info exists env(COLUMN_GDS)] ? $env(COLUMN_GDS) : "$root/build/layout/goa5t_column.gds"}]
+set out [expr {[info exists env(COLUMN_GDS)] ? $env(COLUMN_GDS) : "$root/build/layout/$topcell.gds"}]
 file mkdir [file dirname $out]
 
 # Layout rules used below (um)
@@ -57,7 +59,7 @@ proc via1only {x y} {
 }
 
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-cellname rename (UNNAMED) goa5t_column
+cellname rename (UNNAMED) $topcell
 snap internal
 
 # Cell geometry from the size table
@@ -492,5 +494,5 @@ foreach {why boxes} [drc listall why] {
 }
 
 gds write $out
-puts "column: wrote $out"
+puts "column: wrote $topcell to $out"
 quit -noprompt

@@ -57,8 +57,14 @@ xcol11 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + DIN5 WR1 RD1 PCH_B1 BL11 BLB11 WE11 WEB11 VDD VSS goa5t_column
 xcol13 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + DIN6 WR1 RD1 PCH_B1 BL13 BLB13 WE13 WEB13 VDD VSS goa5t_column
+
+* Column 15, the critical column, is simulated from its drawn layout, whose
+* extraction carries its own wiring, so it has no estimated wire load.
 xcol15 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
-+ DIN7 WR1 RD1 PCH_B1 BL15 BLB15 WE15 WEB15 VDD VSS goa5t_column
++ DIN7 WR1 RD1 PCH_B1 BL15 BLB15 WE15 WEB15 VDD VSS goa5t_column15
+
+* BL run from column 15 to its readout, outside the drawn column
+cbl15 BL15 VSS 2f
 
 * estimated wire loads of the schematic columns
 xwire0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
@@ -91,11 +97,6 @@ xwire13 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + BLB13 WE13 WEB13 BL13 VSS goa5t_colwire
 xwire14 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + BLB14 WE14 WEB14 BL14 VSS goa5t_colwire
-
-* Column 15 keeps its estimated wire load only until its drawn layout
-* is extracted, because the extraction then carries its own wiring.
-xwire15 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
-+ BLB15 WE15 WEB15 BL15 VSS goa5t_colwire
 
 * readout, one bit per column pair
 xrd0 BL0 BL1 SEL STRB Q0 VDD VSS goa5t_readout

@@ -129,12 +129,16 @@ mos p 1000 -60 MPCH pfet_01v8 0.84 0.15 BL PCH_B VDD VDD \
     "Restores BL between reads well inside the idle time"
 mos n 1000 80 MEVAL nfet_01v8_lvt 2.0 0.15 BL BLB VSS VSS \
     "lvt and W=2.0 so that BL falls within 1 ns once BLB passes about 0.6 V, under the follower ceiling at ss"
-save $folder/goa5t_column.sch
 
+# Write the column under its own name and as column 15 of the core, which is
+# simulated from its drawn layout and so needs a schematic of its own name
 set left {}
 foreach name $rows { lappend left $name in }
 lappend left DIN in WR in RD in PCH_B in
-symbol $folder/goa5t_column.sym $left {BL out BLB inout WE inout WEB inout VDD inout VSS inout}
+foreach cell {goa5t_column goa5t_column15} {
+    save $folder/$cell.sch
+    symbol $folder/$cell.sym $left {BL out BLB inout WE inout WEB inout VDD inout VSS inout}
+}
 
 # Column wire schematic
 set lines {}
