@@ -182,8 +182,8 @@ C {lab_pin.sym} 1440 -920 0 0 {name=l88 lab=RD0}
 C {lab_pin.sym} 1440 -880 0 0 {name=l89 lab=WR1}
 C {lab_pin.sym} 1440 -840 0 0 {name=l90 lab=WR0}
 C {lab_pin.sym} 1560 -900 0 1 {name=l91 lab=CLAMP_GATE}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -900 0 0 {name=MCLAMP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=1 copies the column's clamp NMOS gate} 1660 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -900 0 0 {name=MCLAMP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=4 copies the column's clamp NMOS gate} 1660 -960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 -900 0 0 {name=l92 lab=CLAMP_GATE}
 C {lab_pin.sym} 1720 -930 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 1720 -870 0 1 {name=l94 lab=VSS}
