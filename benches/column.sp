@@ -14,17 +14,17 @@ goa5t drawn column alone, written and read with the core's timing
 .param period=20n start=5n edge=0.1n
 
 * Edges after the clock, from the window figures of the core's timing bench
-* (schematic) at ss, 1.62 V and 0 C with code 7 (`signoff sim
+* (column 15 extracted) at ss, 1.62 V and 0 C with code 7 (`signoff sim
 * signoff/goa5t.toml timing --corner ss --at code=7`). The core holds a read
 * open until its strobe has fired, so the windows of the latest code let
 * every code strobe inside START, and every window is as long as the core's
 * or longer. The X reset of the read is used in every cycle.
 * The strobe is not scheduled: the delay line makes it at each corner from
 * a start pulse that, after its buffer, opens and closes with the core's.
-.param rd_on=1.37n rd_off=11.76n wr_on=1.29n wr_off=5.98n
-.param wl_read_on=2.61n wl_read_off=10.51n wl_write_on=2.51n wl_write_off=4.84n
-.param all_on=13.40n all_off=15.84n
-.param start_on=2.05n start_off=9.83n enable_on=0.93n enable_off=15.65n
+.param rd_on=1.37n rd_off=11.86n wr_on=1.30n wr_off=6.11n
+.param wl_read_on=2.72n wl_read_off=10.58n wl_write_on=2.65n wl_write_off=4.94n
+.param all_on=13.76n all_off=16.19n
+.param start_on=2.11n start_off=9.88n enable_on=0.93n enable_off=16.00n
 .param data_on=0.62n
 
 vsupply vdd 0 {vdd}
