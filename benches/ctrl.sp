@@ -96,9 +96,9 @@ cpch0 pch_b0 0 64f
 
 * estimated clamp drivers and write drivers of columns 15 (half 1) and 14 (half 0)
 xclampdrive15 rd1 0 0 vdd vdd clamp15 sky130_fd_sc_hd__inv_1
-xclamp15 0 clamp15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp15 0 clamp15 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclampdrive14 rd0 0 0 vdd vdd clamp14 sky130_fd_sc_hd__inv_1
-xclamp14 0 clamp14 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp14 0 clamp14 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwe15 wr1 din7 rd1 0 0 vdd vdd we15 sky130_fd_sc_hd__a21o_1
 xweb15 din7 wr1 0 0 vdd vdd web15 sky130_fd_sc_hd__and2b_1
 xwe14 wr0 din7 rd0 0 0 vdd vdd we14 sky130_fd_sc_hd__a21o_1
