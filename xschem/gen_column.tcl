@@ -121,20 +121,24 @@ mos n 600 200 MNB nfet_01v8 1.0 0.15 PULLDOWN RDB VSS VSS \
     "Second half of the WE pull-down stack"
 
 # Clamp BLB
-mos n 1000 -200 MCLAMP nfet_01v8 2.0 0.15 BLB RDB VSS VSS \
-    "Sinks the write current of N1 and N3 with BLB held within tens of mV"
+mos n 1000 -200 MCLAMP nfet_01v8 4.0 0.15 BLB RDB VSS VSS \
+    "Sinks the write current through N3 with BLB held within tens of mV. W=4 because at 2 um BLB rose 0.15 V against the 3 um pfets and writes failed at ss"
 
 # Precharge and evaluate BL
 mos p 1000 -60 MPCH pfet_01v8 0.84 0.15 BL PCH_B VDD VDD \
     "Restores BL between reads well inside the idle time"
 mos n 1000 80 MEVAL nfet_01v8_lvt 2.0 0.15 BL BLB VSS VSS \
     "lvt and W=2.0 so that BL falls within 1 ns once BLB passes about 0.6 V, under the follower ceiling at ss"
-save $folder/goa5t_column.sch
 
+# Write the column under its own name and as column 15 of the core, which is
+# simulated from its drawn layout and so needs a schematic of its own name
 set left {}
 foreach name $rows { lappend left $name in }
 lappend left DIN in WR in RD in PCH_B in
-symbol $folder/goa5t_column.sym $left {BL out BLB inout WE inout WEB inout VDD inout VSS inout}
+foreach cell {goa5t_column goa5t_column15} {
+    save $folder/$cell.sch
+    symbol $folder/$cell.sym $left {BL out BLB inout WE inout WEB inout VDD inout VSS inout}
+}
 
 # Column wire schematic
 set lines {}
