@@ -1,0 +1,37 @@
+Guard step with a missing strobe
+* Delays of codes 0 to 7 are 1.00, 1.60, 2.25, 2.55, 3.20, 3.90, 4.65, 5.45 ns after START.
+* Code 1 gives no strobe and word 31 at 2.00 ns would pass at code 2. The
+* walk must not take code 2's strobe for code 1, so the figures are missing.
+* expect guard_step_ns 0.3
+* must_fail meas tran strobe_edge when v\(strb\).* failed
+* must_fail guard_step_ns has 0 values, expected 1
+
+* one START pulse per code, crossing half the supply at 5.05 + 20 k ns
+vstart start 0 pulse(0 1.8 5n 0.1n 0.1n 10n 20n 8)
+
+* one STRB pulse per code, its 0.2 ns rise centred at the delay
+vstrb0 strb s1 pulse(0 1.8 5.95n 0.2n 0.2n 8n 1u)
+vstrb1 s1 s2 0
+vstrb2 s2 s3 pulse(0 1.8 47.20n 0.2n 0.2n 8n 1u)
+vstrb3 s3 s4 pulse(0 1.8 67.50n 0.2n 0.2n 8n 1u)
+vstrb4 s4 s5 pulse(0 1.8 88.15n 0.2n 0.2n 8n 1u)
+vstrb5 s5 s6 pulse(0 1.8 108.85n 0.2n 0.2n 8n 1u)
+vstrb6 s6 s7 pulse(0 1.8 129.60n 0.2n 0.2n 8n 1u)
+vstrb7 s7 0 pulse(0 1.8 150.40n 0.2n 0.2n 8n 1u)
+
+.tran 0.01n 170n
+
+.control
+stop when time > 15.5n
+run
+let vdd_level = 1.8
+let word_capture = 7.05e-9
+set pulse_ends = ( 15.5n 35.5n 55.5n 75.5n 95.5n 115.5n 135.5n 155.5n )
+.include ../../benches/guard_step.ctl
+let stopped_ns = floor(time[length(time) - 1] * 1e9)
+print first_code
+print code_in_use
+print guard_step_ns
+print stopped_ns
+.endc
+.end

@@ -1,0 +1,54 @@
+Read spread refused when every path reads alike under mismatch
+* Every path falls at 5.50 ns with mismatch on, as if the kit gave every
+* instance one draw. The spread must not be printed.
+* expect read_spread_ns 0
+* must_fail read_spread_ns has 0 values, expected 1
+
+* one node falling or rising through half of 1.8 V at t
+.subckt falling node t=1n
+vedge node 0 pwl(0 1.8 {t-0.1n} 1.8 {t+0.1n} 0)
+.ends
+.subckt capture t=1n
+vedge m 0 pwl(0 1.8 {t-0.1n} 1.8 {t+0.1n} 0)
+.ends
+
+.subckt row0 vss
+xedge0 bl0 falling t=5.5n
+xedge1 bl1 falling t=5.5n
+xedge2 bl2 falling t=5.5n
+xedge3 bl3 falling t=5.5n
+.ends
+xrow0 0 row0
+
+.subckt row1 vss
+xedge0 bl0 falling t=5.5n
+xedge1 bl1 falling t=5.5n
+xedge2 bl2 falling t=5.5n
+xedge3 bl3 falling t=5.5n
+xout0 capture t=6.0n
+xout1 capture t=6.0n
+.ends
+xrow1 0 row1
+
+* wordlines: an X reset pulse near 1 ns, then the read
+vwl0 wl0 0 pwl(0 0 0.9n 0 1.1n 1.8 1.9n 1.8 2.1n 0 2.90n 0 3.10n 1.8)
+vwl1 wl1 0 pwl(0 0 0.9n 0 1.1n 1.8 1.9n 1.8 2.1n 0 2.90n 0 3.10n 1.8)
+
+.control
+tran 0.01n 8n
+let vdd_level = 1.8
+let mismatch_on = 1
+set read_from = 2.5n
+set read_rows = ( 0 1 )
+set read_paths = ( 0 1 2 3 )
+set word_row = 1
+set word_paths = ( 1 3 )
+set word_bits = ( 0 1 )
+.include ../../benches/read_spread.ctl
+print read_spread_ns
+print read_mean_ns
+print read_sigma_ns
+let word_capture_ns = word_capture * 1e9
+print word_capture_ns
+.endc
+.end

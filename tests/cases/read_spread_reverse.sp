@@ -1,0 +1,57 @@
+Read spread over unequal paths, in reverse order
+* The times of the forward case in another order: the slowest path (5.90)
+* sits in word 31's row outside the word, word 31's slowest is its last bit
+* (5.50 against 5.30) and the later capture input is the first.
+* expect read_spread_ns 0.4
+* expect read_mean_ns 2.45625
+* expect read_sigma_ns 0.235186
+* expect word_capture_ns 6.25
+
+* one node falling or rising through half of 1.8 V at t
+.subckt falling node t=1n
+vedge node 0 pwl(0 1.8 {t-0.1n} 1.8 {t+0.1n} 0)
+.ends
+.subckt capture t=1n
+vedge m 0 pwl(0 1.8 {t-0.1n} 1.8 {t+0.1n} 0)
+.ends
+
+.subckt row0 vss
+xedge0 bl0 falling t=5.45n
+xedge1 bl1 falling t=5.2n
+xedge2 bl2 falling t=5.7n
+xedge3 bl3 falling t=5.6n
+.ends
+xrow0 0 row0
+
+.subckt row1 vss
+xedge0 bl0 falling t=5.4n
+xedge1 bl1 falling t=5.3n
+xedge2 bl2 falling t=5.9n
+xedge3 bl3 falling t=5.5n
+xout0 capture t=6.25n
+xout1 capture t=6.1n
+.ends
+xrow1 0 row1
+
+* wordlines: an X reset pulse near 1 ns, then the read
+vwl0 wl0 0 pwl(0 0 0.9n 0 1.1n 1.8 1.9n 1.8 2.1n 0 3.00n 0 3.20n 1.8)
+vwl1 wl1 0 pwl(0 0 0.9n 0 1.1n 1.8 1.9n 1.8 2.1n 0 2.90n 0 3.10n 1.8)
+
+.control
+tran 0.01n 8n
+let vdd_level = 1.8
+let mismatch_on = 1
+set read_from = 2.5n
+set read_rows = ( 0 1 )
+set read_paths = ( 0 1 2 3 )
+set word_row = 1
+set word_paths = ( 1 3 )
+set word_bits = ( 0 1 )
+.include ../../benches/read_spread.ctl
+print read_spread_ns
+print read_mean_ns
+print read_sigma_ns
+let word_capture_ns = word_capture * 1e9
+print word_capture_ns
+.endc
+.end
