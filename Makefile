@@ -22,10 +22,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 generated-check:
 	tclsh tests/check_generated.tcl
 
-# Run the known-answer tests of the decks' own measurements
-measure-test:
+# Run the known-answer tests of the decks' own measurements, and check the
+# mismatch bench's read path against the netlisted column
+measure-test: netlist
 	tclsh tests/run_measure.tcl
 	tclsh tests/test_strobe_peak.tcl
+	tclsh tests/check_read_path.tcl
 
 # Check that the test runners count a must-fail case refused for another reason as a failure
 runner-test: logic
