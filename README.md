@@ -78,6 +78,7 @@ All figures below come from the CI run on a clean clone of commit 380019e (2026-
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
 | standby_settled (own) | at most 1 % | 0.003 % at ff, 71 % at ss, missed (pending) | standby |
 | standby_split (own) | at least 80 % | 99.9 % at sf, met | standby |
+| guard_margin (own) | at least 0 ns | 0.235 ns at fs, met | mismatch_read, 40 samples at ss and fs (`signoff sim`, commit 3a8711f) |
 
 CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run took 3979 s of wall time and 482 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run). That run ended in SIGNOFF FAIL for goa5t, because standby_settled, new in that commit, was missed at ss and fs and not yet listed. It is listed now, and the later commits change only the pending list and the documents. The column ended in SIGNOFF OPEN.
 

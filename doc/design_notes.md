@@ -110,9 +110,38 @@ The timing bench at all five corners (`signoff sim signoff/goa5t.toml timing --c
 
 Calibration times only the eight bits of word 31, and the guard step must cover every slower bit. blbread was run over 40 fixed-seed mismatch samples at ss and fs (a scratch row on `blbread.t_bl_ns` with `samples = 40`, schematic). The read time from WL to BL had a mean of 2.20 ns and a sigma of 0.21 ns at ss, and a mean of 0.47 ns and a sigma of 0.06 ns at fs. The mean under mismatch at ss lies 0.33 ns above the run without mismatch (1.87 ns), and the cause of that shift has not been looked into.
 
-With the first passing code just at the slowest bit of word 31, the guard step alone separates the strobe from that bit, which is 0.64 ns (3.0 sigma) at ss. The slowest of 256 bits sits about 2.9 sigma above the mean in a typical macro and the slowest of eight about 1.4 sigma, so a typical macro has 1.5 sigma to spare. In the worst 1% of macros the gap grows to about 3.8 sigma, which the step does not cover. At fs the step is 4.8 sigma and covers it. The step or the calibration word must change, and the mismatch bench that gates this is on the pending list.
+With the first passing code just at the slowest bit of word 31, the guard step alone separates the strobe from that bit, which is 0.64 ns (3.0 sigma) at ss. The slowest of 256 bits sits about 2.9 sigma above the mean in a typical macro and the slowest of eight about 1.4 sigma, so a typical macro has 1.5 sigma to spare. In the worst 1% of macros the gap grows to about 3.8 sigma, which the step does not cover. At fs the step is 4.8 sigma and covers it. The mismatch read bench below replaces this estimate with the macro itself.
 
 The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 fF, sized for the minimum N3 of the first cell. The cell's N3 is now 2 um wide and its gate takes 2.5 fF (a scratch ngspice run at tt), so the replica now carries sixteen such gates as one 16-finger nfet_01v8_lvt, which follows the process corner, plus 10 fF of wire. The ctrl bench's wordline load was stale in the same way and now uses the cell's N3. After both changes the timing bench gives margins of at least 0.347 ns (clamp), 0.405 ns (wordline off) and 0.778 ns (X reset after WE) over the five corners, and the longest cycle ends 12.81 ns after the clock edge at ss. The timing bench at ff, 1.98 V and 0 C gives 0.335 ns, 0.386 ns and 0.767 ns.
+
+### The mismatch read bench
+
+The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) now times the whole macro in each sample. It reads a 0 from 256 read paths at once, each a goa5t_bitcell with its own copy of the column's periphery and fifteen column-mates at 1, and takes the eight paths of word 31 through goa5t_readout. It then strobes the one goa5t_delayline of the deck code by code, as the calibration does, and stops once the code in use is timed. The deck's opening comment says what stands for what. The figures per sample are:
+
+| Figure | Meaning |
+|---|---|
+| read_spread_ns | slowest BL of the 256 paths less the slowest of word 31's eight |
+| first_code, code_in_use | first code whose strobe comes at or after word 31's slowest capture input, and the code one above it (at most 7) |
+| guard_step_ns | delay of the code in use less that of the first code |
+| guard_margin_ns | guard_step_ns less read_spread_ns (row guard_margin, at least 0 at ss and fs, every one of 40 samples) |
+| read_mean_ns, read_sigma_ns | mean and sigma of the 256 WL-to-BL times of the macro |
+
+Because every path has its own column periphery, the 16 bits of a column do not share a draw as they do in the macro, so the slowest of 256 lies later and the spread is pessimistic. A setup time of the capture flop is not counted in the choice of the first code.
+
+All figures below come from `signoff sim signoff/goa5t.toml mismatch_read --corner ss,fs --samples 40 -j 2` at commit 3a8711f (schematic, 2026-12-25). Every sample met the row.
+
+| Corner | First code | Guard step (ns) | Read spread (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
+|---|---|---|---|---|---|---|
+| ss | 3 in all 40 | 0.561 to 0.725 | 0 to 0.270 | 0.348 to 0.674 | 0.077 to 0.091 | 2.01 to 2.10 |
+| fs | 2 in 25, 3 in 15 | 0.277 to 0.315 | 0 to 0.067 | 0.235 to 0.310 | 0.020 to 0.024 | 0.70 to 0.73 |
+
+The sigma within one macro is 0.084 ns on average at ss, against the 0.21 ns of the estimate above, so the step covers the spread with about 0.35 ns to spare at ss and 0.24 ns at fs. Because the spread scales with the sigma, the row would fail at ss with a step below 0.270 ns, or with a sigma of the macro's reads about twice today's (near 0.18 ns) at today's step. At fs it would fail with a step below 0.067 ns, or with a sigma about four times today's.
+
+Each device instance draws its own mismatch with the kit's models. In a run at ss without mismatch the 256 identical paths read within 2 ps of each other (sigma 0.8 ps), and in sample 1 at ss the identical paths 1 and 3 of row 15 differ by 62 ps (126 ps in sample 2). The bench refuses a mismatch run whose paths all read alike.
+
+A sample takes 79 s of CPU at ss and 4.3 GB of memory (two samples in `signoff sim ... --corner ss --samples 2 -j 1`, 157 s), and the 80 samples above took 6777 s of CPU, or 57 minutes of wall time on two cores. Three choices keep it there. The cells start from `.ic` values with `uic`, because the operating point with a `.ic` on 256 cells took about a minute of CPU alone. The strobe walk stops at the code in use, because each code costs about 10 s with the 256 paths in the matrix. The step control is trtol 1 with steps of at most 0.25 ns: against a run with 25 ps steps at ss without mismatch, the guard step moved by 7 ps and the mean read time by 11 ps, while the default trtol of 7 had moved the guard step by 90 ps in an earlier cut of the bench. A first structure with a whole goa5t_column in every path grew past 15 GB before its transient started and was stopped.
+
+In this bench word 31 passes first at code 3 at ss, against fifteen column-mates at 1, while the march, which calibrates with every cell at 0, keeps code 2. The row covers mismatch only. How far the read of a 0 moves between the calibration's content and the slowest content is not covered and stays on the pending list.
 
 ## March logic not loaded
 
