@@ -3,7 +3,7 @@
 RECORDS := build/records
 SIM     := signoff sim signoff/goa5t.toml
 
-.PHONY: converge march-step march-1mhz crossings
+.PHONY: converge march-step march-1mhz crossings mismatch-read
 
 # whole-core benches at the default step and at 50 ps, at tt; standby
 # settles for 2 us at 50 ps, against 10 ms at its own step
@@ -35,4 +35,13 @@ crossings: netlist
 	for bench in leakage retention disturb blbread hammer ctrl delay standby timing; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	        | tee $(RECORDS)/crossings_$$bench.txt; \
+	done
+
+# the guard step against the read spread over 40 mismatch samples at ss and
+# fs, two samples at a time because each takes about 4.3 GB
+mismatch-read: netlist
+	@mkdir -p $(RECORDS)
+	for corner in ss fs; do \
+	    signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner $$corner --samples 40 \
+	        | tee $(RECORDS)/mismatch_read_$$corner.txt; \
 	done

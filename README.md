@@ -79,6 +79,7 @@ All figures below come from the CI run on a clean clone of commit 380019e (2026-
 | drift_errors (own) | 0 reads | 0 in every direction at every corner, met (`signoff sim`, not yet in a CI run) | drift |
 | standby_settled (own) | at most 1 % | 0.003 % at ff, 71 % at ss, missed (pending) | standby |
 | standby_split (own) | at least 80 % | 99.9 % at sf, met | standby |
+| guard_margin (own, outside CI) | at least 0 ns | 0.235 ns at fs, met | mismatch_read, 40 samples at ss and fs (`signoff sim`, commit 3a8711f; now `make mismatch-read`) |
 
 CPU time, one ngspice thread with KLU, schematic, sampled every 20 s in that CI run: the march took 60 minutes at tt and 57 to 60 minutes at the other corners, against a target of 45 minutes at tt (pending, march-cpu). In separate `signoff sim` runs at tt the standby bench took 133 s, the held-clock bench 402 s and the timing bench 232 s, and the drift bench took 169 to 182 s at each corner (design notes). The goa5t configuration took 3634 s of wall time on eight cores, set by the march, and the whole CI run took 3979 s of wall time and 482 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run). That run ended in SIGNOFF FAIL for goa5t, because standby_settled, new in that commit, was missed at ss and fs and not yet listed. It is listed now, and the later commits change only the pending list and the documents. The column ended in SIGNOFF OPEN.
 
@@ -130,7 +131,7 @@ The project's own tests take a few seconds and can be run alone:
 |---|---|
 | generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
-| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc) against the known answers of tests/cases/*.sp, and the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell (tests/check_read_path.tcl) |
 | column-test | the column bench's read count (benches/column_reads.tcl) against known answers and garbled input |
 | drift-test | the drift bench's read count (benches/drift_reads.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
@@ -146,6 +147,7 @@ Runs too long for CI are make targets that leave their output in build/records:
 | converge | march, power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
 | march-step | the first 55 cycles of the march at tt with ngspice's own trtol, with xtrtol 2 and 7, and with 50 ps steps |
 | march-1mhz | the march at tt with a 1 MHz clock |
+| mismatch-read | the mismatch read bench over 40 samples at ss and fs, two at a time (benches/mismatch_read.toml) |
 | crossings | each block's shortest bench at ss with 1.98 V and 0 C, at ff with 1.62 V and 70 C, and at both with the passives at the opposite extreme (benches/crossings.toml) |
 
 ## Layout of the repository
