@@ -26,7 +26,7 @@ XMPS we vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd
 XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMNA we vdd pulldown 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB pulldown rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPCH bl pch_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMEVAL bl blb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwire wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb we 0 bl 0 goa5t_colwire
@@ -122,7 +122,7 @@ xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
 xbenable vdd 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 
 * read path of goa5t_ctrl from the clamp gate to WLEN and START, with its loads
-XMCLAMP 0 clamp_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLAMP 0 clamp_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xopen clamp_gate 0 0 0 vdd vdd wl_access sky130_fd_sc_hd__nor2_1
 xenable wl_access 0 0 0 vdd vdd wlen sky130_fd_sc_hd__or2_2
 xstart wl_access read 0 0 vdd vdd start sky130_fd_sc_hd__and2_1
