@@ -41,7 +41,7 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures below come from the CI run on a clean clone of commit 380019e (2026-12-25), on the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. The critical column is drawn and extracted (next section), but the core does not use its extraction yet, and no figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
+All figures below come from the CI run on a clean clone of commit 380019e (2026-12-25), on the schematic netlists (xschem blocks, hand-written goa5t_core) with estimated wire loads. These figures predate the extraction of column 15 in the core (next section), and no figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -87,12 +87,18 @@ Open rows and parts not built yet are listed in signoff/pending, which the test 
 
 One column (16 cells, write driver with the BLB clamp, PMOS precharge and shared inverter) is drawn by the Magic Tcl script layout/goa5t_column.tcl, whose table at the top holds every device size. `make layout` writes build/layout/goa5t_column.gds and `make layout-png` redraws doc/goa5t_column_layout.png. Its own configuration, signoff/goa5t_column.toml, runs DRC (KLayout and Magic), LVS, extraction, the column bench and the layout fault. The column bench drives the extracted column through kit cells with the core's windows at code 7 at ss, runs the delay line at every code and counts the reads at the code that the calibration would take.
 
+Column 15 of the core, the critical column at the far end of the wordlines, is the same drawing under the cell name goa5t_column15. `make layout` also writes build/layout/goa5t_column15.gds (the script takes the name from `COLUMN_CELL`), and the column generator writes a schematic of that name. signoff/goa5t.toml gives goa5t_column15 its layout, so every core bench simulates column 15 from its extraction, while the other 15 columns stay schematic with goa5t_colwire beside them. The column's configuration checks the DRC and LVS of both cells, because a configuration of kind models runs neither. The hammer_drawn bench is the hammer bench on two extracted copies of column 15.
+
 | Item | Result | Source |
 |---|---|---|
-| Column | 828.6 um2 | `signoff run signoff/goa5t_column.toml`, CI run of commit 380019e |
-| DRC, LVS, extraction | clean, matched | same run |
-| column_rw (at least 34 reads) | 34 at tt, ff, sf and fs, 19 at ss, missed (pending) | column bench in the same run, extracted |
-| Layout fault (a missing contact on P1's gate) | caught by LVS | same run |
+| Column | 841.7 um2 | `signoff run signoff/goa5t_column.toml --only drawn`, commit 5b175f8 |
+| DRC, LVS, extraction | clean, matched, for goa5t_column and goa5t_column15 | same command, commit dcde7b3 |
+| column_rw (at least 34 reads) | 34 at every corner | `signoff sim signoff/goa5t_column.toml column --corner CORNER`, commit e11405e, extracted |
+| Layout fault (a missing contact on P1's gate) | caught by LVS | CI run of commit 380019e |
+| hammer_drawn_read0, hammer_drawn_read1 (own, 32 reads) | 32 of each at tt, ff, sf and fs, at ss 32 ones and no 0, missed (pending) | `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3, column 15 extracted |
+| order_clamp, order_wordline, order_reset, order_next, cycle_end, core_read1 (own) | met at every corner, smallest clamp margin 0.324 ns at ff, cycle end 13.98 ns at ss | `signoff sim signoff/goa5t.toml timing --corner CORNER`, commit 884d50e, column 15 extracted |
+| active | 280.7 uA at tt | `signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, column 15 extracted |
+| rw_corners, access at ss | 512 bits, access 6.70 ns (calibrated code 4), met, access_stretch missed | `signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, column 15 extracted, 51 minutes of CPU |
 
 ## Getting started
 

@@ -198,7 +198,7 @@ The drawn column (layout/goa5t_column.tcl, `make layout`) is 69.84 um tall for i
 
 In the first drawing, BLB ran on metal2 between WE and WEB at 0.325 um spacing, and 12.3 of its 19.4 fF were coupling to those two lines. WE rises during every read while BLB floats, so that coupling also lifted BLB in a read of 1. BLB now runs alone on metal3, and WE and WEB sit 0.8 um either side of it on metal2, which leaves 2.9 fF of coupling. The junctions move the other way: the BLB contact of N3 is shared by two mirrored rows, so each N3 source has 0.28 um2 and 2.28 um against 0.58 um2 and 4.58 um in the schematic, and the shared X diffusion of N1 and N2 gives each 0.14 um2 and 1.28 um against 0.29 um2 and 2.58 um. The sign-off LVS does not compare junction areas, so these extracted values are the ones simulated. The storage nodes carry 0.90 fF (Q) and 1.09 fF (QB) of wiring, because QB's route to the gate of P1 is on metal1 across the P row while Q's is on local interconnect.
 
-With the resized cell (P1 and P2 3.0/0.29 um, N1 and N2 1.5/0.2 um, N3 3.0/0.15 um) the cell is 6.865 um high and the 16 rows are 109.84 um tall. With its periphery the drawn column measures 6.77 um by 127.09 um, or 860.4 um2, and its extraction carries 146.4 fF of wiring in all (`signoff run signoff/goa5t_column.toml --only drawn`, drawn and extracted layout, commit 846cbb0). The table above comes from the 4.365 um cell and has not been extracted again net by net.
+With the resized cell (P1 and P2 3.0/0.29 um, N1 and N2 1.5/0.2 um, N3 3.0/0.15 um) the cell is 6.865 um high and the 16 rows are 109.84 um tall. With its periphery the drawn column measures 6.77 um by 127.09 um, or 860.4 um2, and its extraction carries 146.4 fF of wiring in all (`signoff run signoff/goa5t_column.toml --only drawn`, drawn and extracted layout, commit 846cbb0). The table above comes from the 4.365 um cell. Extracted again net by net with the 4 um clamp (`signoff extract signoff/goa5t_column.toml goa5t_column`, commit 5b175f8), BLB carries 21.2 fF, WE 25.0 fF, WEB 25.1 fF, BL 1.4 fF and each wordline 0.96 to 1.0 fF of wiring, 146.6 fF in all, while goa5t_colwire gives the schematic columns 7.6 fF on each vertical line and 0.7 fF on each wordline.
 
 The wider MPW (1.2/0.5 um) first put its gate pad, on RDB, onto the VDD run that passed below it, and LVS found RDB shorted to VDD. The VDD run now crosses MPW's channel just above that pad, with the WE run above it. MPS stays where it was, so the periphery did not grow. The layout script's Magic DRC is also clean with MPW set to 0.6 and to 1.5 um in the size table, although LVS was run at 1.2 um only.
 
@@ -208,7 +208,43 @@ The first column bench (benches/column.sp, extracted column) read every cell rig
 
 The read of 0 is slower than on the schematic because of WE, which the deliberately weak MPW drives up in a read and which carries about 20 fF of wire instead of 6 fF. A scratch run of the same bench at ss with every capacitor on WE deleted from the extraction read 34 of 34. The missing strobes, though, came from the bench. Its windows were copied from the core's timing bench at code 3, so START closed 6.1 ns after the clock edge, before the strobes of codes 5 to 7. The core holds a read open until its own strobe has fired, so it has no such limit. The bench now takes its windows from the core at code 7 at ss, which the timing bench prints (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`: strobe 8.57 ns, START closing at 9.83 ns, the X reset ending at 15.84 ns). With those windows the column at ss calibrates to code 6 and reads 34 of 34 (same command, 2026-12-25, commit f85fef4, 318 s of CPU).
 
-The miss came back with the resized cell. The column redrawn at the new sizes (cell 6.865 um high) passes DRC and LVS, and the full `signoff run signoff/goa5t_column.toml` with N3 at 3.0 um gave 34 reads at tt, ff, sf and fs but 18 at ss (2026-12-25, commit 846cbb0). With N3 at 2.5 um the bench at ss gives 19 (`signoff sim signoff/goa5t_column.toml column --corner ss`, commit ae5bc38). Its calibration read passes at code 4, so it takes code 5, and then every read of 0 after the all-zero writes comes back as 1, while the same cell on the schematic column reads right at ss in the hammer and disturb benches. The cause has not been found. The vertical lines of the column are now about 60 % longer than in the extraction table above, so WE and WEB, which the column's write driver and MPW drive, are the first suspects. The row stays on the pending list.
+The miss came back with the resized cell. The column redrawn at the new sizes (cell 6.865 um high) passes DRC and LVS, and the full `signoff run signoff/goa5t_column.toml` with N3 at 3.0 um gave 34 reads at tt, ff, sf and fs but 18 at ss (2026-12-25, commit 846cbb0). With N3 at 2.5 um the bench at ss gave 19 (`signoff sim signoff/goa5t_column.toml column --corner ss`, commit ae5bc38). Its calibration read passed at code 4, so it took code 5, and every read of 0 after the all-zero writes came back as 1.
+
+The reads were right, and the writes had failed. A scratch copy of the bench that saves every storage node, WE, WEB and BLB (extracted column, ss, commit ff5b8d9) showed that the writes of 0 to rows 0 to 13 never flipped their cells, that row 14 flipped only after its wordline fell, and that the write of 1 to row 15 in cycle 66 failed too. The column then read back its old 1s, and the last read of 1 found the old 0. Only rows 14 and 15 held 0, which is why 19 reads came out right.
+
+A write is a ratioed fight. To write a 0, N2 and N3 pull Q into the clamped BLB against P1, whose gate is the low node QB. After every access that node sits 0.19 to 0.24 V below ground (section on low nodes below ground), and as Q starts to fall, P1's large gate drags QB further down to about -0.4 V, so P1 (3.0/0.29 um) has about 2 V of drive. With the 2.0 um clamp, BLB rose to 0.15 V under that current, and Q stalled near 0.75 V, where P2 barely conducts at ss and 0 C. A write of 1 stalls in the same way with the sides swapped. The schematic column with its wire estimates (the same scratch bench with goa5t_colwire added, ss) wrote in 1.03 to 1.88 ns from the wordline at half the supply, inside the wordline's 2.2 ns, with Q stalled about 0.15 V lower, so the margin was already thin. Scratch runs of the extraction without the wiring capacitance of the storage nodes, without that of BLB, WE and WEB, with the schematic's junction areas, or with a second output stage on the WEB driver (as in an and2b_2) still read only 17 to 20 of 34, so no single group of parasitics took the margin away. Note that blbread writes a cell whose low node starts at ground, which is why it gave 0.194 ns at ss (section on the checks of the kept cell).
+
+MCLAMP is now 4.0/0.15 um instead of 2.0/0.15 um, in the column generator and the layout's size table (commit 5b175f8). BLB then stays near 0.07 V through a write, and the writes at ss take 0.72 to 1.14 ns from the wordline at half the supply. Rows written later take longer, because every cell that already holds 0 has its N2 channel fully on and loads WEB harder. At fs the writes take 0.40 to 0.51 ns (the scratch bench again, extracted column, commit 5b175f8). A 3.0 um clamp also read 34 of 34 at ss, but took up to 1.50 ns. The column is 2 um taller, 841.7 um2, and DRC and LVS stay clean (`signoff run signoff/goa5t_column.toml --only drawn`, commit 5b175f8). The column bench on the extracted column then read 34 of 34 at every corner (`signoff sim signoff/goa5t_column.toml column --corner CORNER`, commit 5b175f8). The wider clamp also loads RDB, which moved the core's clamp replica and with it the bench's windows (next section). With the new windows the bench again reads every cell right at every corner (same command, commit e11405e, extracted, one run per corner):
+
+| Corner | Calibrated code | Reads | CPU (s) |
+|---|---|---|---|
+| tt | 4 | 34 | 318 |
+| ss | 5 | 34 | 310 |
+| ff | 4 | 34 | 301 |
+| sf | 5 | 34 | 293 |
+| fs | 3 | 34 | 303 |
+
+## Column 15 in the core
+
+Column 15 of the core is the drawn column under the cell name goa5t_column15, and signoff/goa5t.toml gives that cell its layout. Inside the configuration of kind models, `signoff sim` extracts it with Magic and matches it with netgen before each bench (the run's cells.spice holds "goa5t_column15, extracted by Magic"). Its estimated wire load is gone, and only the BL run to the readout (2 fF), which lies outside the drawn column, is kept as an estimate. Note that signoff still prints "met on the schematic" for these runs, naming the kit cells of the bench that kind models takes from the kit's SPICE.
+
+The extraction is flat, so the nodes of a cell in column 15 are xcN_q and xcN_qb. signoff renames a literal probe one level down, such as v(xcol.xc0.q) in a bench that instantiates the column itself, but not a name built in an ngspice loop, nor the `.ic` lines of an included file two levels down (the timing bench first stopped on `.ic v(xcore.xcol15.xc0.q)`). benches/gen_core_ic.tcl, the standby bench and the drawn hammer bench therefore write the extraction's names for column 15.
+
+With column 15 extracted and the 4 um clamp, the timing bench at ff gave a clamp-to-wordline margin of 0.282 ns at column 15 and 0.314 ns at column 0, against the 0.3 ns of order_clamp (`signoff sim signoff/goa5t.toml timing --corner ff`, commit dcde7b3). The extracted RDB carries 3.1 fF of wiring and the wider clamp's gate, while the replica in goa5t_ctrl, which holds WLEN until its own copy of the clamp gate has fallen, was loaded by a 1 um gate. Its load is now a 4 um gate like the column's clamp (commit 884d50e). The ctrl bench's estimate of the column's clamp gate is 4 um as well, and at ff its clamp margin is 0.381 ns, against 0.405 ns before (`signoff sim signoff/goa5t.toml ctrl --corner ff`, commit 1560941). Every hard ordering then holds at every corner (`signoff sim signoff/goa5t.toml timing --corner CORNER`, commit 884d50e, column 15 extracted):
+
+| Corner | order_clamp (ns) | order_wordline (ns) | order_reset (ns) | order_next (ns) | cycle_end (ns) | core_read1 | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.447 | 0.552 | 0.901 | 12.59 | 8.53 | 100 % | 118 |
+| ss | 0.746 | 0.924 | 1.652 | 7.69 | 13.98 | 100 % | 127 |
+| ff | 0.324 | 0.424 | 0.627 | 14.68 | 6.21 | 100 % | 120 |
+| sf | 0.570 | 0.752 | 1.221 | 10.25 | 11.08 | 100 % | 125 |
+| fs | 0.350 | 0.444 | 0.670 | 14.13 | 6.83 | 100 % | 120 |
+
+The heavier replica delays the wordline of every access by about 60 ps at ss (the read wordline now rises 2.72 ns after the clock edge at ss and code 3, against 2.66 ns before the change). The column bench takes the new windows from the same bench at code 7 (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`, commit 884d50e: strobe 8.62 ns, START closing at 9.88 ns, the X reset ending at 16.19 ns).
+
+The march at ss with column 15 extracted reads 512 of 512 bits, but word 31 first passes at code 3 instead of code 2, so the calibration takes code 4, needs 13 cycles instead of 7, and the access grows to 6.70 ns from the 5.25 ns of the CI run of commit 380019e (`/usr/bin/time -f '%U %S' signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, 3079 s of user and 8 s of system CPU). Column 15 holds bit 7 of word 31, and its read of 0 is slower on the extraction for the reason given below. The access row (at most 8 ns) is still met, and the stretch row moves further away. The other corners of the march have not been run with the extraction. The power bench at tt draws 280.7 uA and the held-clock bench at tt reads back 128 of 128 bits (`signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, 116 s, and the same for clockheld, 316 s), and the standby bench at tt gives 0.0077 uA, a drift of 0.37 % and a smallest split of 99.998 % (same for standby, commit dcde7b3, 79 s).
+
+The hammer bench on two extracted copies of column 15 (benches/hammer_drawn.sp, `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3) reads 32 of 32 of each value at tt, ff, sf and fs, and 32 of 32 ones but no 0 at ss. It strobes BL 3.0 ns after WL0 rises, and at ss BL falls through half the supply 3.17 ns after WL0 (a scratch copy of the bench with timing probes). WE reaches half the supply 1.03 ns after WL0, because the weak MPW now drives 25.0 fF of extracted wiring instead of the 7.6 fF estimate, on top of 15 N1 gates with a full channel. The schematic hammer, with the estimate, reads the same 0 in 2.18 ns (section on larger drivers below). The core itself strobes later at ss (code 5 in the column bench, 4.8 ns after the wordline), so the column bench reads this 0 right, but the hammer's fixed strobe is missed. A wider MPW would bring the read back inside 3 ns (1.79 ns at 1.5 um on the schematic, table below), at the cost of a deeper QB dip in every read of 0, which the disturb bench over mismatch would have to confirm. The row is left open.
 
 ## Larger drivers slowed every read through WE
 
