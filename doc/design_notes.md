@@ -242,7 +242,7 @@ With column 15 extracted and the 4 um clamp, the timing bench at ff gave a clamp
 
 The heavier replica delays the wordline of every access by about 60 ps at ss (the read wordline now rises 2.72 ns after the clock edge at ss and code 3, against 2.66 ns before the change). The column bench takes the new windows from the same bench at code 7 (`signoff sim signoff/goa5t.toml timing --corner ss --at code=7`, commit 884d50e: strobe 8.62 ns, START closing at 9.88 ns, the X reset ending at 16.19 ns).
 
-The march at ss with column 15 extracted reads 512 of 512 bits, but word 31 first passes at code 3 instead of code 2, so the calibration takes code 4, needs 13 cycles instead of 7, and the access grows to 6.70 ns from the 5.25 ns of the CI run of commit 380019e (`/usr/bin/time -f '%U %S' signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, 3079 s of user and 8 s of system CPU). Column 15 holds bit 7 of word 31, and its read of 0 is slower on the extraction for the reason given below. The access row (at most 8 ns) is still met, and the stretch row moves further away. The other corners of the march have not been run with the extraction. The power bench at tt draws 280.7 uA and the held-clock bench at tt reads back 128 of 128 bits (`signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, 116 s, and the same for clockheld, 316 s), and the standby bench at tt gives 0.0077 uA, a drift of 0.37 % and a smallest split of 99.998 % (same for standby, commit dcde7b3, 79 s).
+The march at ss with column 15 extracted reads 512 of 512 bits, but the calibration takes code 4 instead of code 2 (word 31 first passes at code 3 in the sweep), needs 13 cycles instead of 7, and the access grows to 6.70 ns from the 5.25 ns of the CI run of commit 380019e (`/usr/bin/time -f '%U %S' signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, 3079 s of user and 8 s of system CPU). Column 15 holds bit 7 of word 31, and its read of 0 is slower on the extraction for the reason given below. The access row (at most 8 ns) is still met, and the stretch row moves further away. The other corners of the march have not been run with the extraction. The power bench at tt draws 280.7 uA and the held-clock bench at tt reads back 128 of 128 bits (`signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, 116 s, and the same for clockheld, 316 s), and the standby bench at tt gives 0.0077 uA, a drift of 0.37 % and a smallest split of 99.998 % (same for standby, commit dcde7b3, 79 s).
 
 The hammer bench on two extracted copies of column 15 (benches/hammer_drawn.sp, `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3) reads 32 of 32 of each value at tt, ff, sf and fs, and 32 of 32 ones but no 0 at ss. It strobes BL 3.0 ns after WL0 rises, and at ss BL falls through half the supply 3.17 ns after WL0 (a scratch copy of the bench with timing probes). WE reaches half the supply 1.03 ns after WL0, because the weak MPW now drives 25.0 fF of extracted wiring instead of the 7.6 fF estimate, on top of 15 N1 gates with a full channel. The schematic hammer, with the estimate, reads the same 0 in 2.18 ns (section on larger drivers below). The core itself strobes later at ss (code 5 in the column bench, 4.8 ns after the wordline), so the column bench reads this 0 right, but the hammer's fixed strobe is missed. A wider MPW would bring the read back inside 3 ns (1.79 ns at 1.5 um on the schematic, table below), at the cost of a deeper QB dip in every read of 0, which the disturb bench over mismatch would have to confirm. The row is left open.
 
