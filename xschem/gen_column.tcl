@@ -149,22 +149,13 @@ set y -960
 foreach name $rows { port iopin $y $name; incr y 20 }
 foreach name {BLB WE WEB BL VSS} { port iopin $y $name; incr y 20 }
 
-# Estimate the wire loads from the cell's size
-# The cell's devices add up to 12 um of width against 6 um in the first cell,
-# so it is taken as 3.5 um square against 2.5 um until it is drawn
-set cell_pitch 3.5
-set cell_height 3.5
-set metal_ff_per_um 0.1
-set wordline_crossing_ff 0.125
-set column_crossing_ff 0.117
-set column_wire [format %.2g [expr {16 * $cell_height * $metal_ff_per_um + 16 * $wordline_crossing_ff}]]
-set row_wire [format %.2g [expr {$cell_pitch * $metal_ff_per_um + 3 * $column_crossing_ff}]]
-set column_reason "Estimate: [format %g [expr {16 * $cell_height}]] um of metal at $metal_ff_per_um fF/um plus 16 wordline crossings"
-
-# Place the estimated loads
-set loads [list BLB ${column_wire}f $column_reason \
-    WE ${column_wire}f $column_reason \
-    WEB ${column_wire}f $column_reason \
+# Wire loads of the drawn column's extraction (6.865 um cell, 16 rows),
+# without its devices, so the schematic columns carry what column 15 does
+set column_reason "From the drawn column's extraction"
+set row_wire 1.0
+set loads [list BLB 21.2f $column_reason \
+    WE 25.0f $column_reason \
+    WEB 25.1f $column_reason \
     BL 2f "Estimate: local BL run from the evaluate device to the readout"]
 set x 200
 foreach {net value reason} $loads {
@@ -180,7 +171,7 @@ for {set r 0} {$r < 16} {incr r} {
     label $x -530 WL$r 1
     label $x -470 VSS 1
 }
-lappend lines "T {Wordline loads are estimates: one column pitch of $cell_pitch um at $metal_ff_per_um fF/um plus three column crossings} 200 -420 0 0 0.2 0.2 {}"
+lappend lines "T {Wordline loads from the drawn column's extraction, 0.96 to 1.0 fF a row} 200 -420 0 0 0.2 0.2 {}"
 save $folder/goa5t_colwire.sch
 
 set left {}

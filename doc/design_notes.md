@@ -380,7 +380,7 @@ The core now carries a 0 V source on the supply of each block kind (control, dec
 | Delay line and readout | 30 | 10.5 |
 | Reserve | 40 | 18.1 left |
 
-The X reset draws 1.8 times its budget, because each wordline now carries sixteen N3 gates of 2.5/0.15 um against the minimum N3 that the budget assumed, and the columns draw 25 % more, because N1 and N2 (1.5/0.2 um) load WE and WEB. The total stays under the active row's 300 uA, so the budget lines were not held as rows, and N3 cannot grow further without a shorter X reset pulse or smaller wordline drivers.
+The X reset draws 1.8 times its budget, because each wordline now carries sixteen N3 gates of 2.5/0.15 um against the minimum N3 that the budget assumed, and the columns draw 25 % more, because N1 and N2 (1.5/0.2 um) load WE and WEB. At that commit the total stayed under the active row's 300 uA, so the budget lines were not held as rows. N3 cannot grow further without a shorter X reset pulse or smaller wordline drivers.
 
 ## Crossings of the specification's ranges
 
@@ -394,3 +394,9 @@ The corners of the sign-off run hold the slow process at 1.62 V and 0 C and the 
 | ff, 1.98 V, 70 C, passives high | 237, 19.9 | 1.32 | 0.27 | 0.26 | met |
 
 The hammer and disturb benches read every cell right at all four, and the standby current settled (at most 0.13 % of change). The one case that stops working is retention at ss, 1.98 V and 0 C, whose low node sits at 9.57 % of the supply even without mismatch. Over 40 samples it reaches 14.8 % (224 of 1280 cell figures above 10 %, no cell lost) at 0 C and 3.2 % at 70 C (`signoff sim benches/crossings.toml retention --corner ss_cold_high --samples 40`, 34 s of CPU). The slow NMOS drivers pull the low node down with 4.6 fA while the pfet's gate-induced leakage, which grows with the supply, pushes 2.5 fA up. That case is now the row hold_low_crossed, at both supply extremes in the fast and slow corners, and it stays on the pending list.
+
+## Schematic columns lighter than the drawn one
+
+goa5t_colwire gave each schematic column 7.6 fF on BLB, WE and WEB and 0.7 fF on each wordline, estimated for a 3.5 um cell, while the extraction of the drawn column (6.865 um cell) carries 21.2 fF on BLB, 25.0 fF on WE, 25.1 fF on WEB and 0.96 to 1.0 fF on each wordline (`signoff extract`, commit 5b175f8). Columns 0 to 14 of the core now carry those extracted loads, so that every column is loaded like column 15.
+
+With them the active current at tt rises from 280.3 uA to 302.9 uA, above the 300 uA of the active row (`signoff sim signoff/goa5t.toml power --corner tt`, 2026-12-25, schematic columns with the extracted loads and column 15 extracted, 112 s of CPU). The columns draw 88.8 uA against 72.5 uA before, and the X reset 111.2 uA against 106.6 uA. The ordering rows of the timing bench still hold at ff and ss (smallest clamp margin 0.328 ns at ff, cycle end 14.0 ns at ss). The active row stays open until the current comes down. The X reset, at almost twice its budget, is the first place to look, because it charges all sixteen wordlines in every cycle.
