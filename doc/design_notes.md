@@ -271,6 +271,8 @@ With the resized cell every setting calibrates to code 2, the same as the refere
 
 In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the march took 60 minutes of CPU at tt and 57 to 60 minutes at the other corners (sampled every 20 s), and every corner calibrated to code 2. That CI run took 3979 s of wall time and 482 minutes of CPU on eight cores, against 5204 s for the last CI run before this work. What remains is structural: a march whose sweeps read without rewriting (which the decay case forbids today), or a march split into decks that run in parallel, which cuts the wall time but not the CPU.
 
+In the CI run on a clean clone of commit c2d8e31 (2026-12-25), with steps of at most 100 ps, column 15 extracted and the other columns carrying its wiring, the march took 66 minutes of CPU at tt and ss, 65 at ff, 64 at sf and 69 at fs (sampled every 20 s, with up to 13 simulations on the eight cores while both configurations ran), and every corner read 512 of 512 bits. So the heavier circuit took back what the shorter steps had saved on the lighter one, and the 45-minute target is still missed. That CI run took 4393 s of wall time and 561 minutes of CPU.
+
 ## Step control of the whole-core benches
 
 Every whole-core bench was run at tt with its own step control and again with steps of at most 50 ps (`make converge` runs the same pairs; the runs below were started one by one with `signoff sim` on 2026-12-25, schematic). The timing bench already runs with 50 ps steps.
