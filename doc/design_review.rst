@@ -94,7 +94,9 @@ Findings of the first review
      - Serious
      - CPU of a 20-cycle run measured first and scaled. The whole pattern is
        kept, and the march has its own time-out.
-     - CPU times in the design notes and the README
+     - CPU times of every whole-core bench at tt and ss in the README, from
+       the CI run of commit c2d8e31: the march took 66 minutes at both, over
+       its 45-minute target (pending, march-cpu)
    * - R10
      - Calibration that reads one written word up to eight times judges
        later codes on a disturbed cell.
