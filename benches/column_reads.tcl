@@ -4,14 +4,9 @@
 # Read the samples that benches/column.sp wrote, one line per read:
 # read CYCLE EXPECTED Q_CODE0 ... Q_CODE7 STROBE_CODE0 ... STROBE_CODE7 VDD,
 # the flop outputs and strobe peaks in volts
+source [file join [file dirname [info script]] read_samples.tcl]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] column_reads.txt]}]
-if {![file readable $path]} {
-    puts stderr "column_reads: no samples in $path"
-    exit 1
-}
-set file [open $path]
-set lines [split [string trim [read $file]] \n]
-close $file
+set lines [sample_lines column_reads $path]
 
 # Turn each sample into the bit read at each code, or "-" where that code's
 # strobe never rose during the read
@@ -27,17 +22,9 @@ foreach line $lines {
         set ok [expr {[string is integer -strict $cycle] && $expected in {0 1}
             && [string is double -strict $vdd] && $vdd > 0}]
     }
-    set bits {}
-    foreach q [lrange $line 3 10] strobe [lrange $line 11 18] {
-        if {!$ok || ![string is double -strict $q] || ![string is double -strict $strobe]} {
-            set ok 0
-            break
-        }
-        if {$strobe > $vdd / 2.0} {
-            lappend bits [expr {$q > $vdd / 2.0 ? 1 : 0}]
-        } else {
-            lappend bits -
-        }
+    if {$ok} {
+        set bits [strobed_bits [lrange $line 3 10] [lrange $line 11 18] $vdd]
+        set ok [expr {[llength $bits] == 8}]
     }
     if {!$ok} {
         puts stderr "column_reads: garbled line: $line"
@@ -50,17 +37,13 @@ if {[llength $reads] == 0} {
     exit 1
 }
 
-# Calibrate as the core does on its read of 0 in cycle 33: first passing
-# code plus one guard step, saturating at 7, and 7 when no code passes. A
-# code without a strobe fails, as the core's flop would keep the failed
-# read of the code before it.
+# Calibrate as the core does on its read of 0 in cycle 33
 set calibration [lsearch -index 0 -inline $reads 33]
 if {$calibration eq "" || [lindex $calibration 1] != 0} {
     puts stderr "column_reads: the calibration read of 0 in cycle 33 is missing"
     exit 1
 }
-set first [lsearch -exact [lindex $calibration 2] 0]
-set code [expr {$first < 0 ? 7 : min($first + 1, 7)}]
+lassign [calibrated_code [lindex $calibration 2]] first code
 puts "column_reads: first passing code [expr {$first < 0 ? "none" : $first}], calibrated code $code"
 
 # Count the reads that are correct at the calibrated code

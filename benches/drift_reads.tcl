@@ -5,14 +5,9 @@
 # read SUPPLY TEMP COLUMN CYCLE EXPECTED Q_CODE0 ... Q_CODE7
 # STROBE_CODE0 ... STROBE_CODE7, the flop outputs and strobe peaks in volts.
 # COLUMN names the value held by the rows other than row 15 (ones, zeros).
+source [file join [file dirname [info script]] read_samples.tcl]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] drift_reads.txt]}]
-if {![file readable $path]} {
-    puts stderr "drift_reads: no samples in $path"
-    exit 1
-}
-set file [open $path]
-set lines [split [string trim [read $file]] \n]
-close $file
+set lines [sample_lines drift_reads $path]
 
 # Turn each sample into the bit read at each code, or "-" where that code's
 # strobe never rose during the read. A sample outside the rails is a failed
@@ -29,23 +24,15 @@ foreach line $lines {
             && [string is double -strict $temp] && $column in {ones zeros}
             && [string is integer -strict $cycle] && $expected in {0 1}}]
     }
-    set bits {}
-    foreach q [lrange $line 6 13] strobe [lrange $line 14 21] {
-        if {!$ok} {
-            break
-        }
-        foreach value [list $q $strobe] {
-            if {![string is double -strict $value] || $value < -0.5 || $value > $supply + 0.5} {
+    if {$ok} {
+        set bits [strobed_bits [lrange $line 6 13] [lrange $line 14 21] $supply]
+        set ok [expr {[llength $bits] == 8}]
+    }
+    if {$ok} {
+        foreach value [lrange $line 6 21] {
+            if {$value < -0.5 || $value > $supply + 0.5} {
                 set ok 0
             }
-        }
-        if {!$ok} {
-            break
-        }
-        if {$strobe > $supply / 2.0} {
-            lappend bits [expr {$q > $supply / 2.0 ? 1 : 0}]
-        } else {
-            lappend bits -
         }
     }
     if {!$ok} {
@@ -69,16 +56,14 @@ if {[llength $conditions] < 2} {
 }
 
 # Calibrate at each condition as goa5t_cal does on the read of 0 against 15
-# ones (column ones, cycle 1): first passing code plus one guard step,
-# saturating at 7, and 7 when no code passes. A code without a strobe fails.
+# ones (column ones, cycle 1)
 foreach condition $conditions {
     set calibration [lsearch -exact -inline -index 1 [lsearch -exact -all -inline -index 0 $reads($condition) ones] 1]
     if {$calibration eq "" || [lindex $calibration 2] != 0} {
         puts stderr "drift_reads: the calibration read of 0 at $condition is missing"
         exit 1
     }
-    set first [lsearch -exact [lindex $calibration 3] 0]
-    set code($condition) [expr {$first < 0 ? 7 : min($first + 1, 7)}]
+    lassign [calibrated_code [lindex $calibration 3]] first code($condition)
     puts "drift_reads: $condition: first passing code [expr {$first < 0 ? "none" : $first}], calibrated code $code($condition)"
 }
 

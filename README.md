@@ -144,8 +144,8 @@ The project's own tests take a few seconds and can be run alone:
 | generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
 | measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell (tests/check_read_path.tcl) |
-| column-test | the column bench's read count (benches/column_reads.tcl) against known answers and garbled input |
-| drift-test | the drift bench's read count (benches/drift_reads.tcl) against known answers and garbled input |
+| column-test | the column bench's read count (benches/column_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
+| drift-test | the drift bench's read count (benches/drift_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
 
 A case that must fail names the reason it must be refused for (`must_fail REASON`, a regular expression that the runner's message must match), so a simulation that never ran or a garbled deck is never taken for the expected fault.
