@@ -152,12 +152,6 @@ module goa5t_march (
         $display("march: calibration took %0d cycles, code %0d, error %0d",
                  cal_cycles, cal_code, cal_err);
 
-        // checkerboard and its inverse at the calibrated code
-        $display("march: checkerboard from cycle %0d", edge_count + 1);
-        write_read_all(1'b0);
-        $display("march: inverse checkerboard from cycle %0d", edge_count + 1);
-        write_read_all(1'b1);
-
         // word 31 at every code, written before each read as in calibration
         $display("march: word 31 sweep from cycle %0d", edge_count + 1);
         code_failed = 8'h00;
@@ -166,18 +160,19 @@ module goa5t_march (
             read_at_code(c, 31);
         end
         settle();
-        $display("march: %0d of 512 bits read correctly", bits_ok);
         c31 = 8;
         for (int c = 7; c >= 0; c--)
             if (!code_failed[c])
                 c31 = c;
         $display("march: word 31 first passes at code %0d", c31);
 
-        // every word from that code upward, rewritten for each code
+        // Read every word from that code upward. At the first code only word
+        // 31 is rewritten, because the other words still hold the zeros that
+        // the bench set and have not been read since. Later codes rewrite all.
         c_all = 8;
         for (int c = c31; c < 8; c++) begin
             code_failed[c] = 1'b0;
-            for (int w = 0; w < 32; w++)
+            for (int w = (c == c31) ? 31 : 0; w < 32; w++)
                 request(1'b1, 1'b1, w, 8'h00, 1'b0);
             read_at_code(c, 0);
             for (int w = 1; w < 32; w++)
@@ -190,6 +185,15 @@ module goa5t_march (
             end
         end
         TEST_CODE_EN <= 1'b0;
+        sweep_code   <= -1;
+
+        // checkerboard and its inverse at the calibrated code
+        $display("march: checkerboard from cycle %0d", edge_count + 1);
+        write_read_all(1'b0);
+        $display("march: inverse checkerboard from cycle %0d", edge_count + 1);
+        write_read_all(1'b1);
+        settle();
+        $display("march: %0d of 512 bits read correctly", bits_ok);
 
         // 99 fails the row: no code read every word correctly
         cal_excess_steps = (c_all < 8) ? cal_code - c_all : 99;

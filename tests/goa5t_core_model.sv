@@ -21,23 +21,25 @@ module goa5t_core_model (
     int         stuck_word, stuck_bit, stuck_value;
     bit         q_unknown, decay;
 
+    // Start every word at 0, as the march bench's .ic does, with a stuck
+    // bit already in place.
     initial begin
         int common, value;
-        if (!$value$plusargs("threshold=%d", common))
-            common = 0;
-        for (int w = 0; w < 32; w++) begin
-            threshold[w] = common;
-            if ($value$plusargs($sformatf("threshold%0d=%%d", w), value))
-                threshold[w] = value;
-            memory[w] = 8'h55;
-            read_since_write[w] = 1'b0;
-        end
         if (!$value$plusargs("stuck_word=%d", stuck_word))
             stuck_word = -1;
         if (!$value$plusargs("stuck_bit=%d", stuck_bit))
             stuck_bit = 0;
         if (!$value$plusargs("stuck_value=%d", stuck_value))
             stuck_value = 0;
+        if (!$value$plusargs("threshold=%d", common))
+            common = 0;
+        for (int w = 0; w < 32; w++) begin
+            threshold[w] = common;
+            if ($value$plusargs($sformatf("threshold%0d=%%d", w), value))
+                threshold[w] = value;
+            memory[w] = stored(w, 8'h00);
+            read_since_write[w] = 1'b0;
+        end
         q_unknown = $test$plusargs("q_unknown");
         decay     = $test$plusargs("decay");
         Q = 8'h00;
