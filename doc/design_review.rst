@@ -405,3 +405,119 @@ not built as written.
      - Note
      - Check with the real foot sizes, or a local capacitor on VF.
      - not built
+
+Review of the replica-biased line
+---------------------------------
+
+A second change to goa5t_delayline answered B1 to B12 and was reviewed
+before it was built, again by one reviewer who was given only the
+specification and the change. In it, two current-starved inverter stages
+are starved on their falling edges, which make STRB, by lvt feet
+(nfet_01v8_lvt 4.0/0.15 um) mirrored 2:1 from one bias branch that copies
+the read of 0 at DC: two pfet_01v8 in series at 0.35 of MPW's width and
+MPW's length, a diode copy of N1, a copy of N3 gated by EN, and a diode copy
+of MEVAL holding VB on a 10 um2 MIM between reads. Unit loads of 1 um2 MIM
+sit behind one transmission gate each. The designer's scratch decks (the
+drift bench cut to its calibration read, every process at 1.62 V and
+1.98 V, 0 C and 70 C, schematic columns of commit 350d3f8) gave a move of
+the calibration read of 0.08 to 0.48 of a code over the four conditions,
+against 0.14 to 0.68 for the present line, and at most 0.24 nA at the
+block's supply pin with EN low. The reviewer checked the bias's operating
+point, the idle leakage of VB and the off currents with single-device
+ngspice runs (within about 7 % of the change's figures), and worked the
+settling, mismatch and code range by hand from them. The line was not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After reset or a long idle VB starts at ground. At ss, 0 C and
+       1.62 V it reaches 0.19 of its settled value at START and 95 % about
+       5 ns after EN, so the first strobe comes 2 to 3 ns late, or after
+       START has fallen, and the flops keep the previous word.
+     - Must fix
+     - Raise DEN a cycle before the first read after an idle, or keep the
+       bias on while the clock runs, and never leave a stale word when
+       STRB misses START.
+     - not built (pending, supply-drift)
+   * - C2
+     - Codes 6 and 7 at ss, 0 C and 1.62 V did not strobe before START fell
+       in the designer's own deck.
+     - Must fix
+     - Show START held until STRB in the real control, or keep the upper
+       codes out of use at that corner.
+     - not built (pending, supply-drift)
+   * - C3
+     - One sigma of the bias's mismatch is about 24 % of the foot current
+       and, after a move, leaves 3 to 7 % of the starved delay, mostly from
+       temperature (the sense diode's gm/I falls from about 24 /V at 0 C to
+       17 /V at 70 C). At 3 sigma the margins at ss and fs go below zero.
+     - Must fix
+     - About nine times the gate area in the sense copy, the N1 copy and
+       the feet, with longer feet, then a new step budget.
+     - not built (pending, supply-drift)
+   * - C4
+     - A part calibrated at ss and 1.98 V, used at 1.62 V and 0 C, keeps
+       code 3 and reaches about 8.2 ns of access against 8 ns.
+     - Must fix
+     - Lower the fixed part of the line at ss rather than the unit load.
+     - not built (pending, supply-drift)
+   * - C5
+     - The supply tracking rests on three effects that happen to cancel,
+       among them the feet's drain-induced barrier lowering: at L = 0.15 um
+       a foot at 1.2 V of drain carries 1.6 (ss) to 2.4 (ff) times its
+       current at VB, 1.15 times at L = 0.5 um. It also explains why the
+       designer found the tracking broken by a wider MPW.
+     - Should fix
+     - Measure the feet's drain voltage and mirror ratio in the delay
+       bench, and retune the whole branch together.
+     - not built
+   * - C6
+     - The margins are taken from half-supply crossings of the mux output
+       and the strobe, not from the capture flops.
+     - Should fix
+     - Take pass and fail from the flops.
+     - not built
+   * - C7
+     - The line adds 5 to 7 uA to the active row, which is already missed.
+     - Should fix
+     - A power plan for the active row, starting with the crowbar current
+       of the gates driven by the starved edges.
+     - not built (pending, active)
+   * - C8
+     - The replica pfets keep 0.17 V of headroom at fs, 0 C and 1.62 V.
+     - Note
+     - Check a supply droop inside the macro.
+     - not built
+   * - C9
+     - A supply step from 1.98 V to 1.62 V between reads leaves VB 5 to
+       7 mV high at START, about 0.1 to 0.2 ns of early strobe.
+     - Note
+     - Supply steps with VB held, in both directions.
+     - not built
+   * - C10
+     - VB droops by about 1 mV per microsecond at ff and 70 C, so only
+       idles of 30 to 300 us show it, and at 0 C the default gmin leaks as
+       much as the devices.
+     - Note
+     - Long idles at 70 C with gmin of 1e-15 S or lower.
+     - not built
+   * - C11
+     - The unit MIM moves by 16 to 18 % between the kit's capacitor sets,
+       while the column's wire loads do not.
+     - Note
+     - Add the low capacitor set at ff and fs to the range check.
+     - not built
+   * - C12
+     - With EN low VB, the branch's inner nodes and the unused unit-load
+       nodes float. None conducts.
+     - Note
+     - Start-up bench from DC.
+     - not built
