@@ -8,10 +8,10 @@ goa5t march with start-up calibration
 .include $ROOT/benches/core_ic_zero.inc
 
 * Maximum time step (50 ps for the convergence check), clock period and
-* run length. xtrtol serves the step-control record in the design notes,
-* where 0 leaves ngspice's own choice. Steps of at most 100 ps took less
-* CPU than steps of up to 2 ns over the first 55 cycles at tt.
-.param maxstep=100p period=20n cycles=825 xtrtol=0
+* run length. ngspice lowers trtol to 1 for a deck with XSPICE devices, and
+* xtrtol raises it to 2, which took a quarter less CPU and kept every read
+* and the calibrated code of the 50 ps reference at tt and ss (design notes).
+.param maxstep=100p period=20n cycles=825 xtrtol=2
 .csparam maxstep={maxstep}
 .csparam period={period}
 .csparam tstop={cycles*period}

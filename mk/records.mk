@@ -6,13 +6,14 @@ SIM     := signoff sim signoff/goa5t.toml
 .PHONY: converge march-step march-1mhz crossings mismatch-read
 
 # whole-core benches at the default step and at 50 ps, at tt; standby
-# settles for 2 us at 50 ps, against 10 ms at its own step
+# settles for 2 us at 50 ps, against 10 ms at its own step. The march's
+# pair is march-step.
 converge: netlist logic
 	@mkdir -p $(RECORDS)
-	for bench in march power clockheld standby; do \
+	for bench in power clockheld standby; do \
 	    $(SIM) $$bench --corner tt | tee $(RECORDS)/converge_$${bench}_default.txt; \
 	done
-	for bench in march power clockheld; do \
+	for bench in power clockheld; do \
 	    $(SIM) $$bench --corner tt --at maxstep=50p | tee $(RECORDS)/converge_$${bench}_50p.txt; \
 	done
 	$(SIM) standby --corner tt --at maxstep=50p --at settle=2u | tee $(RECORDS)/converge_standby_50p.txt
@@ -22,11 +23,12 @@ march-1mhz: netlist logic
 	@mkdir -p $(RECORDS)
 	$(SIM) march --corner tt --at period=1u | tee $(RECORDS)/march_1mhz.txt
 
-# the first 55 cycles of the march at tt under the step controls of the record
+# the whole march at tt and ss with trtol 1 and 2, and with trtol 1 and
+# steps of at most 50 ps as the reference
 march-step: netlist logic
 	@mkdir -p $(RECORDS)
-	$(SIM) march --corner tt --at cycles=55 --at xtrtol=0,2,7 | tee $(RECORDS)/march_step.txt
-	$(SIM) march --corner tt --at cycles=55 --at maxstep=50p | tee $(RECORDS)/march_step_50p.txt
+	$(SIM) march --corner tt,ss --at xtrtol=0,2 | tee $(RECORDS)/march_step.txt
+	$(SIM) march --corner tt,ss --at maxstep=50p --at xtrtol=0 | tee $(RECORDS)/march_step_50p.txt
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high

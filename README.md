@@ -156,8 +156,8 @@ Runs too long for CI are make targets that leave their output in build/records:
 
 | Target | Run |
 |---|---|
-| converge | march, power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
-| march-step | the first 55 cycles of the march at tt with ngspice's own trtol, with xtrtol 2 and 7, and with 50 ps steps |
+| converge | power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
+| march-step | the whole march at tt and ss with trtol 1 and 2, and with trtol 1 and 50 ps steps as the reference |
 | march-1mhz | the march at tt with a 1 MHz clock |
 | mismatch-read | the mismatch read bench over 40 samples at ss and fs, two at a time (benches/mismatch_read.toml) |
 | crossings | each block's shortest bench at ss with 1.98 V and 0 C, at ff with 1.62 V and 70 C, and at both with the passives at the opposite extreme (benches/crossings.toml) |

@@ -273,6 +273,22 @@ In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the
 
 In the CI run on a clean clone of commit c2d8e31 (2026-12-25), with steps of at most 100 ps, column 15 extracted and the other columns carrying its wiring, the march took 66 minutes of CPU at tt and ss, 65 at ff, 64 at sf and 69 at fs (sampled every 20 s, with up to 13 simulations on the eight cores while both configurations ran), and every corner read 512 of 512 bits. So the heavier circuit took back what the shorter steps had saved on the lighter one, and the 45-minute target is still missed. That CI run took 4393 s of wall time and 561 minutes of CPU.
 
+The pattern was then shortened again, and the step control loosened (benches/goa5t_march.sv and benches/march.sp, commit of this paragraph, schematic, column 15 extracted):
+- The sweep of every word at word 31's first passing code now comes straight after the calibration and the word 31 sweep, and reads the zeros that the bench's `.ic` set, so at that code only word 31 is rewritten. Later codes of that sweep still rewrite every word, and the checkerboard and its inverse follow. This saves 31 write cycles, about 14 % of the march. The logic bench's core stand-in now starts at 0 like the bench, with a stuck bit already in place.
+- ngspice lowers trtol to 1 for a deck with XSPICE devices, and the march now raises it to 2 with `xtrtol`.
+
+Each run below is one whole march (`signoff sim signoff/goa5t.toml march --corner C` with the `--at` settings shown, 2026-12-25). The five ran side by side with four to six other simulations on the eight cores, so the CPU times (user time from /usr/bin/time around each `signoff sim`) compare with each other, and are likely a few per cent above those of a quieter machine.
+
+| Corner, step control | CPU (s) | Bits | Calibrated code | t_access_ns |
+|---|---|---|---|---|
+| tt, trtol 1, steps up to 100 ps | 3396 | 512 | 3 | 3.480, 3.501 |
+| tt, trtol 2, steps up to 100 ps (kept) | 2500 | 512 | 3 | 3.504, 3.532 |
+| tt, trtol 1, steps up to 50 ps (reference) | 3862 | 512 | 3 | 3.482, 3.508 |
+| ss, trtol 2, steps up to 100 ps (kept) | 2590 | 512 | 4 | 6.681, 6.747 |
+| ss, trtol 1, steps up to 50 ps (reference) | 3609 | 512 | 4 | 6.669, 6.704 |
+
+Against the references, the kept setting changes no read, no calibrated code and no calibration length, moves t_access_ns by at most 0.7 % at tt and 0.6 % at ss, and the smallest strobe peak by 0.2 % of the supply. It takes 26 % less CPU than trtol 1 at tt, and the march now fits the 45 minutes at tt (41.7 minutes) on this record. `make march-step` repeats these runs.
+
 ## Step control of the whole-core benches
 
 Every whole-core bench was run at tt with its own step control and again with steps of at most 50 ps (`make converge` runs the same pairs; the runs below were started one by one with `signoff sim` on 2026-12-25, schematic). The timing bench already runs with 50 ps steps.
