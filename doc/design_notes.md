@@ -148,6 +148,14 @@ The table gives, for each attempt, the calibration read's crossing of half suppl
 
 Over the four conditions the present line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error. Starting the replica from EN instead, which rises about 1 ns before START as RD does in the core, was worse: with 8 N1 gates it gave 4.80, 0.29, 4.86 and 0.61 at ff, because at 1.98 V its WE copy has finished its ramp before the wordline opens, while at 1.62 V it has not. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the present line.
 
+### A starved line biased from a replica of the read
+
+A second design answered the twelve findings of the first review (design review, the review of the tracking bias) and was itself reviewed before it was built. Two inverter stages are starved on the falling edges that make STRB by lvt feet (nfet_01v8_lvt 4.0/0.15 um), mirrored 2:1 from one bias branch that copies the read of 0 at DC: two pfet_01v8 in series at 0.35 of MPW's width and MPW's length, a diode copy of N1, a copy of N3 gated by EN, and a diode copy of MEVAL that holds VB on a 10 um2 MIM capacitor between reads. Unit loads of 1 um2 MIM sit behind one transmission gate each, because one gate per bit in front of 2 or 4 units made code 4 faster than code 3. With EN low nothing conducts.
+
+In scratch decks (the drift bench cut to its dummy and calibration reads, eight copies of the line, every process at the four conditions of the table above, MPW at 1.2/0.5 um, schematic columns of commit 350d3f8; the decks are not kept in the project), the calibration read moved by 0.08 (tt), 0.37 (ss), 0.43 (ff), 0.24 (sf) and 0.48 (fs) of a code over the four conditions, against 0.14, 0.54, 0.46, 0.18 and 0.68 for the present line, and the supply pin drew at most 0.24 nA with EN low. With MPW at 1.5/0.5 um in both the column and the replica, the move grew to 0.78 at ss and 1.24 at ff, because the wider MPW makes the read less dependent on the supply while the replica keeps its own dependence.
+
+The review found four faults that must be mended before the line is built (design review, the review of the replica-biased line): the first read after reset or a long idle strobes 2 to 3 ns late or not at all, because VB starts from ground; codes 6 and 7 at ss, 0 C and 1.62 V do not strobe before START falls; the bias's own mismatch, about 24 % of the foot current at one sigma, takes the margins at ss and fs below zero at three sigma after a move; and a part calibrated at ss and 1.98 V reaches about 8.2 ns of access at 1.62 V and 0 C. The line was not built, and the column's MPW has since become 1.8/0.5 um, so the branch must be retuned before a third attempt.
+
 ## Wordline off too close to the end of RD or WR at fast corners
 
 The timing bench at all five corners (`signoff sim signoff/goa5t.toml timing --corner sf,fs,ff,tt`, schematic) gave a wordline-off margin of 0.254 ns at ff and 0.282 ns at fs, against the 0.3 ns that every hard ordering of the cycle must keep (design review, finding R7). The margin came from one clkdlybuf4s25_1 after the wordline replica in goa5t_ctrl, whose delay shrinks with the fast NMOS and the high supply. It is now a clkdlybuf4s50_1, which adds a little under 0.2 ns to the end of every access.
