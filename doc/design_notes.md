@@ -154,7 +154,13 @@ A second design answered the twelve findings of the first review (design review,
 
 In scratch decks (the drift bench cut to its dummy and calibration reads, eight copies of the line, every process at the four conditions of the table above, MPW at 1.2/0.5 um, schematic columns of commit 350d3f8; the decks are not kept in the project), the calibration read moved by 0.08 (tt), 0.37 (ss), 0.43 (ff), 0.24 (sf) and 0.48 (fs) of a code over the four conditions, against 0.14, 0.54, 0.46, 0.18 and 0.68 for the present line, and the supply pin drew at most 0.24 nA with EN low. With MPW at 1.5/0.5 um in both the column and the replica, the move grew to 0.78 at ss and 1.24 at ff, because the wider MPW makes the read less dependent on the supply while the replica keeps its own dependence.
 
-The review found four faults that must be mended before the line is built (design review, the review of the replica-biased line): the first read after reset or a long idle strobes 2 to 3 ns late or not at all, because VB starts from ground; codes 6 and 7 at ss, 0 C and 1.62 V do not strobe before START falls; the bias's own mismatch, about 24 % of the foot current at one sigma, takes the margins at ss and fs below zero at three sigma after a move; and a part calibrated at ss and 1.98 V reaches about 8.2 ns of access at 1.62 V and 0 C. The line was not built, and the column's MPW has since become 1.8/0.5 um, so the branch must be retuned before a third attempt.
+The review found four faults that must be mended before the line is built (design review, the review of the replica-biased line):
+- the first read after reset or a long idle strobes 2 to 3 ns late or not at all, because VB starts from ground,
+- codes 6 and 7 at ss, 0 C and 1.62 V do not strobe before START falls,
+- the bias's own mismatch, about 24 % of the foot current at one sigma, takes the margins at ss and fs below zero at three sigma after a move,
+- a part calibrated at ss and 1.98 V reaches about 8.2 ns of access at 1.62 V and 0 C.
+
+The line was not built, and the column's MPW has since become 1.8/0.5 um, so the branch must be retuned before a third attempt.
 
 ## Wordline off too close to the end of RD or WR at fast corners
 
