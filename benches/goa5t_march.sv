@@ -166,13 +166,14 @@ module goa5t_march (
                 c31 = c;
         $display("march: word 31 first passes at code %0d", c31);
 
-        // Read every word from that code upward. At the first code only word
-        // 31 is rewritten, because the other words still hold the zeros that
-        // the bench set and have not been read since. Later codes rewrite all.
+        // Read every word from that code upward. At the first code only the
+        // words of half 1 are rewritten, because the calibration left ones in
+        // them and the words of half 0 still hold the zeros that the bench set
+        // and have not been read since. Later codes rewrite every word.
         c_all = 8;
         for (int c = c31; c < 8; c++) begin
             code_failed[c] = 1'b0;
-            for (int w = (c == c31) ? 31 : 0; w < 32; w++)
+            for (int w = (c == c31) ? 1 : 0; w < 32; w += (c == c31) ? 2 : 1)
                 request(1'b1, 1'b1, w, 8'h00, 1'b0);
             read_at_code(c, 0);
             for (int w = 1; w < 32; w++)

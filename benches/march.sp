@@ -2,9 +2,8 @@ goa5t march with start-up calibration
 .include $ROOT/spice/goa5t_core.spice
 .csparam vdd_level={vdd}
 
-* Every cell starts at 0. Column-mates holding 0 lift BLB through their
-* off N3 while word 31 is read, so this content lets word 31 pass at its
-* earliest code and is the hardest start for the calibration.
+* Every cell starts at 0, so that the run starts from a defined state. The
+* calibration fills word 31's column-mates with ones itself.
 .include $ROOT/benches/core_ic_zero.inc
 
 * Maximum time step (50 ps for the convergence check), clock period and

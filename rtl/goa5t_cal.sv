@@ -24,6 +24,7 @@ module goa5t_cal (
 
     typedef enum logic [2:0] {
         START,
+        FILL,
         WRITE,
         READ,
         CHECK,
@@ -32,17 +33,27 @@ module goa5t_cal (
 
     state_t     state;
     logic [2:0] code;
+    logic [3:0] row;
 
-    // trial sequence: write, read, then judge the read two edges later
+    // Fill the calibration word's column-mates (rows 0 to 14 of half 1) with
+    // ones first. Column-mates at 1 load WE with their N1 channels and make
+    // the read of 0 slowest, and the array's content at start-up is unknown.
+    // Then write, read, and judge the read two edges later.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state    <= START;
             code     <= 3'd0;
+            row      <= 4'd0;
             CAL_DONE <= 1'b0;
             CAL_ERR  <= 1'b0;
         end else begin
             case (state)
-                START: state <= WRITE;
+                START: state <= FILL;
+                FILL: begin
+                    row <= row + 4'd1;
+                    if (row == CAL_WORD[4:1] - 4'd1)
+                        state <= WRITE;
+                end
                 WRITE: state <= READ;
                 READ:  state <= CHECK;
                 CHECK: begin
@@ -72,6 +83,11 @@ module goa5t_cal (
             core_WEN = WEN;
             core_A   = A;
             core_D   = D;
+        end else if (state == FILL) begin
+            core_CE  = 1'b1;
+            core_WEN = 1'b1;
+            core_A   = {row, CAL_WORD[0]};
+            core_D   = 8'hFF;
         end else begin
             core_CE  = (state == WRITE) || (state == READ);
             core_WEN = (state == WRITE);

@@ -19,7 +19,7 @@ module goa5t_core_model (
     int         threshold [32];
     logic       read_since_write [32];
     int         stuck_word, stuck_bit, stuck_value;
-    bit         q_unknown, decay;
+    bit         q_unknown, decay, content;
 
     // Start every word at 0, as the march bench's .ic does, with a stuck
     // bit already in place.
@@ -42,6 +42,7 @@ module goa5t_core_model (
         end
         q_unknown = $test$plusargs("q_unknown");
         decay     = $test$plusargs("decay");
+        content   = $test$plusargs("content");
         Q = 8'h00;
     end
 
@@ -62,14 +63,25 @@ module goa5t_core_model (
         end
     end
 
+    function automatic bit mates_all_ones(input logic [4:0] word);
+        for (int mate = word[0]; mate < 32; mate += 2)
+            if (mate != word && memory[mate] !== 8'hFF)
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
     // An early strobe reads 1 on every bit, and a decaying word read twice
-    // without a write in between reads as if it had flipped to 1.
+    // without a write in between reads as if it had flipped to 1. With
+    // content, a word whose column-mates all hold ones needs one code more.
     task automatic read_word(input logic [4:0] word);
         logic [7:0] value;
-        int         code;
+        int         code, needed;
         #(STROBE_TIME);
-        code = CODE;
-        if (code < threshold[word] || (decay && read_since_write[word]))
+        code   = CODE;
+        needed = threshold[word];
+        if (content && mates_all_ones(word))
+            needed++;
+        if (code < needed || (decay && read_since_write[word]))
             value = 8'hFF;
         else
             value = memory[word];

@@ -2,7 +2,7 @@
 
 goa5t is a 256-bit SRAM macro for SKY130 that keeps per-column dark-offset coefficients beside an image sensor's column readout. The array has 16 rows by 16 columns and is read single-ended through a two-to-one column mux as 32 words of 8 bits. It is built from the disturb-free loadless 5T cell: a cross-coupled pfet_01v8 pair, two nfet_01v8_lvt drivers gated by WE and WEB whose sources meet at a write-assist node X, and a wordline-controlled N3 between X and BLB. One shared inverter per column turns BLB into BL.
 
-Every access is self-timed from the rising clock edge at 50 MHz. The read strobe comes from a current-starved delay line with a 3-bit code, and the code is calibrated at each start-up by a SystemVerilog state machine (goa5t_cal) that writes 0x00 to word 31, reads it back at rising codes and keeps the first passing code plus one guard step.
+Every access is self-timed from the rising clock edge at 50 MHz. The read strobe comes from a current-starved delay line with a 3-bit code, and the code is calibrated at each start-up by a SystemVerilog state machine (goa5t_cal). It fills the fifteen words that share word 31's columns (words 1, 3, ..., 29) with ones, the content that makes a read of 0 slowest, then writes 0x00 to word 31, reads it back at rising codes and keeps the first passing code plus one guard step. Load your data after CAL_DONE, because the calibration overwrites those words.
 
 ```
         CLK CE WEN A[4:0] D[7:0]      RST_N      TEST_CODE_EN TEST_CODE[2:0]

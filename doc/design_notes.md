@@ -288,7 +288,7 @@ In the CI run on a clean clone of commit 380019e (2026-12-25, resized cell), the
 In the CI run on a clean clone of commit c2d8e31 (2026-12-25), with steps of at most 100 ps, column 15 extracted and the other columns carrying its wiring, the march took 66 minutes of CPU at tt and ss, 65 at ff, 64 at sf and 69 at fs (sampled every 20 s, with up to 13 simulations on the eight cores while both configurations ran), and every corner read 512 of 512 bits. So the heavier circuit took back what the shorter steps had saved on the lighter one, and the 45-minute target is still missed. That CI run took 4393 s of wall time and 561 minutes of CPU.
 
 The pattern was then shortened again, and the step control loosened (benches/goa5t_march.sv and benches/march.sp, schematic, column 15 extracted):
-- The sweep of every word at word 31's first passing code now comes straight after the calibration and the word 31 sweep, and reads the zeros that the bench's `.ic` set, so at that code only word 31 is rewritten. Later codes of that sweep still rewrite every word, and the checkerboard and its inverse follow. This saves 31 write cycles, about 14 % of the march. The logic bench's core stand-in now starts at 0 like the bench, with a stuck bit already in place.
+- The sweep of every word at word 31's first passing code now comes straight after the calibration and the word 31 sweep, and reads the zeros that the bench's `.ic` set, so at that code only word 31 was rewritten. Later codes of that sweep still rewrite every word, and the checkerboard and its inverse follow. This saved 31 write cycles, about 14 % of the march. Since the calibration fills the words of half 1 with ones (section on the content of the calibration read), the sweep rewrites those sixteen words at its first code. The logic bench's core stand-in now starts at 0 like the bench, with a stuck bit already in place.
 - ngspice lowers trtol to 1 for a deck with XSPICE devices, and the march now raises it to 2 with `xtrtol`.
 
 Each run below is one whole march of commit 0c32ded (`signoff sim signoff/goa5t.toml march --corner C` with `--at xtrtol=2` or `--at maxstep=50p`, 2026-12-25). The five ran side by side with four to six other simulations on the eight cores, so the CPU times (user time from /usr/bin/time around each `signoff sim`) compare with each other, and are likely a few per cent above those of a quieter machine.
