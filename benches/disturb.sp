@@ -42,10 +42,12 @@ vall sall 0 pulse(0 {vdd} 9n 0.1n 0.1n 1.9n 20n)
 + v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0 v(xcol.xc5.q)=0 v(xcol.xc5.qb)={vdd} v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0 v(xcol.xc7.q)=0 v(xcol.xc7.qb)={vdd}
 + v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0 v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0 v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
 + v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0 v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0 v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
-* Cap the step at 100 ps, because the mismatch rows run this deck 80 times.
-* Against 20 ps steps at ff, the lowest QB moved by 0.4 mV and the idle low
-* nodes by 5 mV.
-.tran 20p 2580n 0 100p
+* Cap the step at 300 ps, because the mismatch rows run this deck 80 times.
+* Against 40 ps steps at ss, the lowest QB moved by 0.2 mV and the late creep
+* of Q by 0.01 mV (100 ps steps had moved that creep by 1.2 mV), and 300 ps
+* takes two thirds of the CPU time of 100 ps.
+.param maxstep=300p
+.tran 20p 2580n 0 {maxstep}
 .save v(xcol.xc0.q) v(xcol.xc0.qb) v(bl)
 + v(xcol.xc1.q) v(xcol.xc2.qb) v(xcol.xc3.q) v(xcol.xc4.qb) v(xcol.xc5.q) v(xcol.xc6.qb) v(xcol.xc7.q) v(xcol.xc8.qb) v(xcol.xc9.q) v(xcol.xc10.qb) v(xcol.xc11.q) v(xcol.xc12.qb) v(xcol.xc13.q) v(xcol.xc14.qb) v(xcol.xc15.q)
 
