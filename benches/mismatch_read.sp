@@ -1,82 +1,100 @@
 goa5t read time over mismatch against the strobe's guard step
 
-* What stands for what. Each of the 256 read paths is one bit of the macro: a
-* goa5t_bitcell holding 0, with the periphery of goa5t_column (WE drivers, BLB
-* clamp, precharge, evaluate device and RDB inverter) and goa5t_colwire. Its
-* fifteen column-mates hold 1, the slow case for a read of 0, and are lumped
-* into one N1 and one N3 of fifteen times the cell's width, whose mismatch is
-* that of the mean of fifteen devices. Every path has its own periphery, so
-* the 16 bits of a column do not share a draw as they do in the macro, which
-* makes the slowest of 256 later and the spread pessimistic. The paths hang
-* in sixteen rows on the wordlines of goa5t_decoder, with ALL high so that
-* every row follows WLEN, and each half row is driven like eight columns of
-* the core. Row 15's odd paths, through goa5t_readout, are the eight bits of
-* word 31. Every other pair of paths feeds a mux2_1 alone, as BL0 and BL1 of
-* a readout. WLEN and START come through the cells of goa5t_ctrl's read path,
-* so the read and the strobe keep the core's timing.
+* What stands for what. Each of the 256 read paths is one bit of the macro,
+* with its own BLB, WE and BL as if it were alone in its column. The devices
+* that carry the read of a 0 are kit devices with their own mismatch: the
+* cell's P2, N1 and N3, the column's pull-up MPW and evaluate device MEVAL,
+* and one N1 of fifteen times the cell's width for the fifteen column-mates
+* on WE, whose gate load follows their content and whose mismatch is that of
+* the mean of fifteen devices. The devices that are off in a read of 0 are
+* capacitors with their charge over the read's swing at ss: P1's gate on QB,
+* N2 on X, the mates' N3 and the clamp on BLB, MPS, MNA and MNB on WE, MPCH
+* on BL, and in rows 0 to 14 a mux2_1 input on BL. The cell's low node Q is
+* at ground. The clamp, WE's pull-down and the precharge, which act only
+* between reads, are switches turned by RDB and PCH_B. One inverter of
+* 256 times the width of inv_1 drives RDB for every path, and one of 32 times
+* that of inv_2 each drives RD and PCH_B, with the wire of 32 half rows.
+*
+* Read B times all 256 paths against mates at 1 (the slow content) with ALL
+* high, so that every row follows WLEN. Read A then reads row 15 alone with
+* its mates at 0, as the calibration reads word 31 after the march's writes,
+* and the strobe walk follows it. Row 15's odd paths, through goa5t_readout,
+* are the eight bits of word 31. WLEN and START come through the cells of
+* goa5t_ctrl's read path, so the reads and the strobe keep the core's timing.
 
-* one bit: the read cell, its column-mates and its column's periphery
-.subckt read_path wl rd pch_b bl vdd
-xcell wl we 0 blb vdd 0 goa5t_bitcell
-.ic v(xcell.q)=0 v(xcell.qb)={vdd}
-XMATES1 0 we mates_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=22.5 nf=1 ad=6.525 as=6.525 pd=53.7 ps=53.7
-XMATES3 mates_x 0 blb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=37.5 nf=1 ad=10.875 as=10.875 pd=83.7 ps=83.7
-xrdb rd 0 0 vdd vdd rdb sky130_fd_sc_hd__inv_1
-XMPS we vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Switches stand for the devices that act only between reads, because a
+* behavioural source in each of the 256 paths cost a quarter of the CPU time.
+.model between_reads sw vt={0.5 * vdd} vh=0.1 ron=1k roff=1e12
+
+* one bit: the read cell's on devices, its column-mates and its column's periphery
+.subckt read_path wl rdb pch_b mates_qb bl vdd
+XMP2 qb 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.29 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN1 qb we x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN3 x wl blb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ic v(qb)={vdd}
+XMATES1 mates_qb we mates_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=22.5 nf=1 ad=6.525 as=6.525 pd=53.7 ps=53.7
 XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMNA we vdd pulldown 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB pulldown rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPCH bl pch_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMEVAL bl blb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwire wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb we 0 bl 0 goa5t_colwire
+
+* off devices as their charge over the read's swing at ss
+cp1 qb 0 2.66f
+cn2 x 0 1.16f
+cmates mates_x 0 46.7f
+cblb blb 0 32.7f
+cwe we 0 4.65f
+cpch bl 0 0.52f
+
+* clamp, WE pull-down and precharge, off during a read
+sclamp blb 0 rdb 0 between_reads
+spulldown we 0 rdb 0 between_reads
+sprecharge vdd bl vdd pch_b between_reads
 .ends
 
-* sixteen bits on one wordline, with the RD drivers and clamp gate of two halves
-.subckt path_row wl rd_b reset clamp_gate bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd
-xrd0 rd_b 0 0 vdd vdd rd0 sky130_fd_sc_hd__inv_2
-xrd1 rd_b 0 0 vdd vdd rd1 sky130_fd_sc_hd__inv_2
-xpch0 rd_b 0 0 vdd vdd pch_b0 sky130_fd_sc_hd__inv_2
-xpch1 rd_b 0 0 vdd vdd pch_b1 sky130_fd_sc_hd__inv_2
-crd0 rd0 0 40f
-crd1 rd1 0 40f
-cpch0 pch_b0 0 40f
-cpch1 pch_b1 0 40f
-xclamp rd1 rd0 0 reset 0 0 vdd vdd clamp_gate sky130_fd_sc_hd__nor4_1
-xp0 wl rd0 pch_b0 bl0 vdd read_path
-xp1 wl rd1 pch_b1 bl1 vdd read_path
-xp2 wl rd0 pch_b0 bl2 vdd read_path
-xp3 wl rd1 pch_b1 bl3 vdd read_path
-xp4 wl rd0 pch_b0 bl4 vdd read_path
-xp5 wl rd1 pch_b1 bl5 vdd read_path
-xp6 wl rd0 pch_b0 bl6 vdd read_path
-xp7 wl rd1 pch_b1 bl7 vdd read_path
-xp8 wl rd0 pch_b0 bl8 vdd read_path
-xp9 wl rd1 pch_b1 bl9 vdd read_path
-xp10 wl rd0 pch_b0 bl10 vdd read_path
-xp11 wl rd1 pch_b1 bl11 vdd read_path
-xp12 wl rd0 pch_b0 bl12 vdd read_path
-xp13 wl rd1 pch_b1 bl13 vdd read_path
-xp14 wl rd0 pch_b0 bl14 vdd read_path
-xp15 wl rd1 pch_b1 bl15 vdd read_path
+* sixteen bits on one wordline
+.subckt path_row wl rdb pch_b mates_qb bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd
+xp0 wl rdb pch_b mates_qb bl0 vdd read_path
+xp1 wl rdb pch_b mates_qb bl1 vdd read_path
+xp2 wl rdb pch_b mates_qb bl2 vdd read_path
+xp3 wl rdb pch_b mates_qb bl3 vdd read_path
+xp4 wl rdb pch_b mates_qb bl4 vdd read_path
+xp5 wl rdb pch_b mates_qb bl5 vdd read_path
+xp6 wl rdb pch_b mates_qb bl6 vdd read_path
+xp7 wl rdb pch_b mates_qb bl7 vdd read_path
+xp8 wl rdb pch_b mates_qb bl8 vdd read_path
+xp9 wl rdb pch_b mates_qb bl9 vdd read_path
+xp10 wl rdb pch_b mates_qb bl10 vdd read_path
+xp11 wl rdb pch_b mates_qb bl11 vdd read_path
+xp12 wl rdb pch_b mates_qb bl12 vdd read_path
+xp13 wl rdb pch_b mates_qb bl13 vdd read_path
+xp14 wl rdb pch_b mates_qb bl14 vdd read_path
+xp15 wl rdb pch_b mates_qb bl15 vdd read_path
 .ends
 
-* a row whose bitline pairs each feed a mux like goa5t_readout's
-.subckt read_row wl rd_b reset clamp_gate vdd
-xpaths wl rd_b reset clamp_gate bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd path_row
-xmux0 bl0 bl1 vdd 0 0 vdd vdd m0 sky130_fd_sc_hd__mux2_1
-xmux1 bl2 bl3 vdd 0 0 vdd vdd m1 sky130_fd_sc_hd__mux2_1
-xmux2 bl4 bl5 vdd 0 0 vdd vdd m2 sky130_fd_sc_hd__mux2_1
-xmux3 bl6 bl7 vdd 0 0 vdd vdd m3 sky130_fd_sc_hd__mux2_1
-xmux4 bl8 bl9 vdd 0 0 vdd vdd m4 sky130_fd_sc_hd__mux2_1
-xmux5 bl10 bl11 vdd 0 0 vdd vdd m5 sky130_fd_sc_hd__mux2_1
-xmux6 bl12 bl13 vdd 0 0 vdd vdd m6 sky130_fd_sc_hd__mux2_1
-xmux7 bl14 bl15 vdd 0 0 vdd vdd m7 sky130_fd_sc_hd__mux2_1
+* a row whose bitlines each carry a mux2_1 input
+.subckt read_row wl rdb pch_b mates_qb vdd
+xpaths wl rdb pch_b mates_qb bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd path_row
+cmux0 bl0 0 0.85f
+cmux1 bl1 0 0.85f
+cmux2 bl2 0 0.85f
+cmux3 bl3 0 0.85f
+cmux4 bl4 0 0.85f
+cmux5 bl5 0 0.85f
+cmux6 bl6 0 0.85f
+cmux7 bl7 0 0.85f
+cmux8 bl8 0 0.85f
+cmux9 bl9 0 0.85f
+cmux10 bl10 0 0.85f
+cmux11 bl11 0 0.85f
+cmux12 bl12 0 0.85f
+cmux13 bl13 0 0.85f
+cmux14 bl14 0 0.85f
+cmux15 bl15 0 0.85f
 .ends
 
 * word 31's row, read through goa5t_readout
-.subckt word_row wl rd_b reset clamp_gate strb vdd
-xpaths wl rd_b reset clamp_gate bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd path_row
+.subckt word_row wl rdb pch_b mates_qb strb vdd
+xpaths wl rdb pch_b mates_qb bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 vdd path_row
 xout0 bl0 bl1 vdd strb q0 vdd 0 goa5t_readout
 xout1 bl2 bl3 vdd strb q1 vdd 0 goa5t_readout
 xout2 bl4 bl5 vdd strb q2 vdd 0 goa5t_readout
@@ -92,69 +110,88 @@ vdd vdd 0 {vdd}
 .csparam mismatch_on={MC_MM_SWITCH}
 
 * X reset through RESET, which stands in for a write's WR at the clamp gate,
-* then the read of every path with RD rising at 3.5 ns
+* read B with RD rising at 2.5 ns, a second X reset, then read A at 12.5 ns
 .param e=0.1n
-vreset reset_source 0 pwl(0 0 0.2n 0 '0.2n+e' {vdd} 0.8n {vdd} '0.8n+e' 0)
-vread rd_b_source 0 pwl(0 {vdd} 3.5n {vdd} '3.5n+e' 0)
+vreset reset_source 0 pwl(0 0 0.2n 0 '0.2n+e' {vdd} 0.8n {vdd} '0.8n+e' 0
++ 10.0n 0 '10.0n+e' {vdd} 10.6n {vdd} '10.6n+e' 0)
+vread rd_b_source 0 pwl(0 {vdd} 2.5n {vdd} '2.5n+e' 0 9.5n 0 '9.5n+e' {vdd} 12.5n {vdd} '12.5n+e' 0)
+vall all_source 0 pwl(0 {vdd} 11.2n {vdd} '11.2n+e' 0)
+vmates mates_source 0 pwl(0 0 9.7n 0 '9.7n+e' {vdd})
 
-* Strobe sweep: the read's START runs code 0, and READ then pulses START once
-* for each further code while the wordlines stay up. Each window is about
-* 1.25 times the code's delay at ss.
-vwrite write_source 0 pwl(0 {vdd} 3n {vdd} '3n+e' 0 7.0n 0 '7.0n+e' {vdd} 8.5n {vdd} '8.5n+e' 0
-+ 11.9n 0 '11.9n+e' {vdd} 13.4n {vdd} '13.4n+e' 0 17.7n 0 '17.7n+e' {vdd} 19.2n {vdd} '19.2n+e' 0
-+ 24.4n 0 '24.4n+e' {vdd} 25.9n {vdd} '25.9n+e' 0 32.0n 0 '32.0n+e' {vdd} 33.5n {vdd} '33.5n+e' 0
-+ 40.5n 0 '40.5n+e' {vdd} 42.0n {vdd} '42.0n+e' 0 49.9n 0 '49.9n+e' {vdd} 51.4n {vdd} '51.4n+e' 0
-+ 60.2n 0 '60.2n+e' {vdd})
-vcode0 code0_source 0 pwl(0 0 7.75n 0 '7.75n+e' {vdd} 12.65n {vdd} '12.65n+e' 0 18.45n 0 '18.45n+e'
-+ {vdd} 25.15n {vdd} '25.15n+e' 0 32.75n 0 '32.75n+e' {vdd} 41.25n {vdd} '41.25n+e' 0 50.65n 0
-+ '50.65n+e' {vdd})
-vcode1 code1_source 0 pwl(0 0 12.65n 0 '12.65n+e' {vdd} 25.15n {vdd} '25.15n+e' 0 41.25n 0
-+ '41.25n+e' {vdd})
-vcode2 code2_source 0 pwl(0 0 25.15n 0 '25.15n+e' {vdd})
+* Strobe sweep in read A: its START runs code 0, and READ then pulses START
+* once for each further code while the wordline stays up. Each window is
+* about 1.25 times the code's delay at ss. READ stays low through read B, so
+* that read B starts no strobe.
+vwrite write_source 0 pwl(0 {vdd} 12n {vdd} '12n+e' 0 16.0n 0 '16.0n+e' {vdd} 17.5n {vdd} '17.5n+e' 0
++ 20.9n 0 '20.9n+e' {vdd} 22.4n {vdd} '22.4n+e' 0 26.7n 0 '26.7n+e' {vdd} 28.2n {vdd} '28.2n+e' 0
++ 33.4n 0 '33.4n+e' {vdd} 34.9n {vdd} '34.9n+e' 0 41.0n 0 '41.0n+e' {vdd} 42.5n {vdd} '42.5n+e' 0
++ 49.5n 0 '49.5n+e' {vdd} 51.0n {vdd} '51.0n+e' 0 58.9n 0 '58.9n+e' {vdd} 60.4n {vdd} '60.4n+e' 0
++ 69.2n 0 '69.2n+e' {vdd})
+vcode0 code0_source 0 pwl(0 0 16.75n 0 '16.75n+e' {vdd} 21.65n {vdd} '21.65n+e' 0 27.45n 0 '27.45n+e'
++ {vdd} 34.15n {vdd} '34.15n+e' 0 41.75n 0 '41.75n+e' {vdd} 50.25n {vdd} '50.25n+e' 0 59.65n 0
++ '59.65n+e' {vdd})
+vcode1 code1_source 0 pwl(0 0 21.65n 0 '21.65n+e' {vdd} 34.15n {vdd} '34.15n+e' 0 50.25n 0
++ '50.25n+e' {vdd})
+vcode2 code2_source 0 pwl(0 0 34.15n 0 '34.15n+e' {vdd})
 
 * sources through kit cells
 xbreset reset_source 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xbrd rd_b_source 0 0 vdd vdd rd_b sky130_fd_sc_hd__buf_8
+xball all_source 0 0 vdd vdd all sky130_fd_sc_hd__buf_2
+xbmates mates_source 0 0 vdd vdd mates15 sky130_fd_sc_hd__buf_8
 xbread write_source 0 0 vdd vdd read sky130_fd_sc_hd__inv_1
 xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 xbcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
 xbenable vdd 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 
+* RD and PCH_B drivers of 32 half rows, and the RDB inverters of 256 columns
+XMRDN rd rd_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=41.6 nf=1
+XMRDP rd rd_b vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=64 nf=1
+XMPCHN pch_b rd_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=41.6 nf=1
+XMPCHP pch_b rd_b vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=64 nf=1
+XMRDBN rdb rd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=166.4 nf=1
+XMRDBP rdb rd vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=256 nf=1
+crd rd 0 1280f
+cpchwire pch_b 0 1280f
+cpchgates pch_b 0 276f
+crdbgates rdb 0 1868f
+
 * read path of goa5t_ctrl from the clamp gate to WLEN and START, with its loads
+xclamp rd rd 0 reset 0 0 vdd vdd clamp_gate sky130_fd_sc_hd__nor4_1
 XMCLAMP 0 clamp_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xopen clamp_gate 0 0 0 vdd vdd wl_access sky130_fd_sc_hd__nor2_1
-xenable wl_access 0 0 0 vdd vdd wlen sky130_fd_sc_hd__or2_2
-xstart wl_access read 0 0 vdd vdd start sky130_fd_sc_hd__and2_1
-xreplica wl_access 0 0 0 vdd vdd replica_enable sky130_fd_sc_hd__or2_2
-xpulse wl_access 0 0 vdd vdd pulse sky130_fd_sc_hd__clkdlybuf4s50_1
+xopen clamp_gate 0 0 0 vdd vdd access sky130_fd_sc_hd__nor2_1
+xenable access 0 0 0 vdd vdd wlen sky130_fd_sc_hd__or2_2
+xstart access read 0 0 vdd vdd start sky130_fd_sc_hd__and2_1
+xreplica access 0 0 0 vdd vdd replica_enable sky130_fd_sc_hd__or2_2
+xpulse access 0 0 vdd vdd pulse sky130_fd_sc_hd__clkdlybuf4s50_1
 xstrobe strb 0 0 vdd vdd read_end sky130_fd_sc_hd__clkdlybuf4s50_1
 cstart start 0 5f
 cenable enable 0 5f
 cstrb strb 0 20f
 
-* decoder and delay line
-xdecoder 0 0 0 0 vdd wlen wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
+* decoder on row 15 when ALL is low, and the delay line
+xdecoder vdd vdd vdd vdd all wlen wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + vdd 0 goa5t_decoder
 xdelay start code2 code1 code0 enable strb vdd 0 goa5t_delayline
 
-* 256 paths, word 31 on row 15
-xrow0 wl0 rd_b reset clamp0 vdd read_row
-xrow1 wl1 rd_b reset clamp1 vdd read_row
-xrow2 wl2 rd_b reset clamp2 vdd read_row
-xrow3 wl3 rd_b reset clamp3 vdd read_row
-xrow4 wl4 rd_b reset clamp4 vdd read_row
-xrow5 wl5 rd_b reset clamp5 vdd read_row
-xrow6 wl6 rd_b reset clamp6 vdd read_row
-xrow7 wl7 rd_b reset clamp7 vdd read_row
-xrow8 wl8 rd_b reset clamp8 vdd read_row
-xrow9 wl9 rd_b reset clamp9 vdd read_row
-xrow10 wl10 rd_b reset clamp10 vdd read_row
-xrow11 wl11 rd_b reset clamp11 vdd read_row
-xrow12 wl12 rd_b reset clamp12 vdd read_row
-xrow13 wl13 rd_b reset clamp13 vdd read_row
-xrow14 wl14 rd_b reset clamp14 vdd read_row
-xrow15 wl15 rd_b reset clamp_gate strb vdd word_row
+* 256 paths, word 31 on row 15, whose mates turn to 0 before read A
+xrow0 wl0 rdb pch_b 0 vdd read_row
+xrow1 wl1 rdb pch_b 0 vdd read_row
+xrow2 wl2 rdb pch_b 0 vdd read_row
+xrow3 wl3 rdb pch_b 0 vdd read_row
+xrow4 wl4 rdb pch_b 0 vdd read_row
+xrow5 wl5 rdb pch_b 0 vdd read_row
+xrow6 wl6 rdb pch_b 0 vdd read_row
+xrow7 wl7 rdb pch_b 0 vdd read_row
+xrow8 wl8 rdb pch_b 0 vdd read_row
+xrow9 wl9 rdb pch_b 0 vdd read_row
+xrow10 wl10 rdb pch_b 0 vdd read_row
+xrow11 wl11 rdb pch_b 0 vdd read_row
+xrow12 wl12 rdb pch_b 0 vdd read_row
+xrow13 wl13 rdb pch_b 0 vdd read_row
+xrow14 wl14 rdb pch_b 0 vdd read_row
+xrow15 wl15 rdb pch_b mates15 strb vdd word_row
 
 * Start from the set cells without an operating point, because the .ic of 256
 * cells costs about a minute of CPU in it. The X reset clears what the start
@@ -162,11 +199,11 @@ xrow15 wl15 rd_b reset clamp_gate strb vdd word_row
 * times within 11 ps of a run with 25 ps steps, where the default trtol of 7
 * moved the guard step by 90 ps.
 .options klu bypass=1 trtol=1
-.tran 50p 60.5n 0 0.25n uic
+.tran 50p 69.5n 0 0.25n uic
 
 .control
 set num_threads=1
-save start strb
+save start strb access
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save wl{$row}
   foreach path 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -176,25 +213,28 @@ end
 foreach bit 0 1 2 3 4 5 6 7
   save xrow15.xout{$bit}.m
 end
-echo "mismatch_read: one read of 256 paths, then the strobe code by code"
+echo "mismatch_read: read B of 256 paths, read A of word 31, then the strobe code by code"
 
-* pause once every path has read, and let guard_step.ctl resume it code by code
-stop when time > 12n
+* pause once word 31 has read in read A, and let guard_step.ctl resume it code by code
+stop when time > 21n
 run
 
-* slowest of 256 against the slowest of word 31, and the guard step
-set read_from = 3.3n
+* slowest of 256 in read B against the slowest of word 31 in read A, and the guard step
+set read_from = 2.3n
+set read_end = 9.5n
+set word_from = 12.3n
 set read_rows = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set read_paths = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set word_row = 15
 set word_paths = ( 1 3 5 7 9 11 13 15 )
 set word_bits = ( 0 1 2 3 4 5 6 7 )
 .include read_spread.ctl
-set pulse_ends = ( 7.1n 12n 17.8n 24.5n 32.1n 40.6n 50n 60.3n )
+set pulse_ends = ( 16.1n 21n 26.8n 33.5n 41.1n 49.6n 59n 69.3n )
 .include guard_step.ctl
 let guard_margin_ns = guard_step_ns - read_spread_ns
 print read_mean_ns
 print read_sigma_ns
+print content_shift_ns
 print first_code
 print code_in_use
 print read_spread_ns

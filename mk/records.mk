@@ -37,8 +37,8 @@ crossings: netlist
 	        | tee $(RECORDS)/crossings_$$bench.txt; \
 	done
 
-# the guard step against the read spread over 40 mismatch samples at ss and
-# fs, two samples at a time because each takes about 4.3 GB
+# the guard step against the read spread over 40 mismatch samples at ss and fs,
+# two samples at a time
 mismatch-read: netlist
 	@mkdir -p $(RECORDS)
 	for corner in ss fs; do \

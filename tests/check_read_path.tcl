@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # Read path sizes of the mismatch bench
 
-# The mismatch bench copies the periphery of goa5t_column into each read path
-# and lumps fifteen column-mates into one N1 and one N3. Check every copied
-# size against the netlisted column and cell, so that a resized column cannot
-# leave the bench behind.
+# The mismatch bench copies the cell's and the column's on devices into each
+# read path, lumps fifteen column-mates into one N1, and stands capacitors
+# measured at fixed sizes for the off devices. Check every copied size, and
+# every size a capacitor was measured at, against the netlisted column and
+# cell, so that a resized column cannot leave the bench behind.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set failures 0
 
@@ -69,26 +70,46 @@ if {![regexp {\.subckt read_path .*?\.ends} $deck path_text]} {
 }
 set path [devices $path_text]
 
-# Compare the column's periphery one to one
-foreach name {XMPS XMPW XMNA XMNB XMCLAMP XMPCH XMEVAL} {
-    if {![dict exists $column $name] || ![dict exists $path $name]} {
-        puts "check_read_path: $name FAILED, missing from the column or the deck"
+# Compare the copied devices one to one
+foreach {source name} {cell XMP2 cell XMN1 cell XMN3 column XMPW column XMEVAL} {
+    set netlist [set $source]
+    if {![dict exists $netlist $name] || ![dict exists $path $name]} {
+        puts "check_read_path: $name FAILED, missing from the $source or the deck"
         incr failures
         continue
     }
-    check $name [dict get $path $name] [dict get $column $name]
+    check $name [dict get $path $name] [dict get $netlist $name]
 }
 
-# Compare the column-mates with fifteen times the cell's N1 and N3
-foreach {mates device} {XMATES1 XMN1 XMATES3 XMN3} {
-    if {![dict exists $cell $device] || ![dict exists $path $mates]} {
-        puts "check_read_path: $mates FAILED, missing from the cell or the deck"
+# Compare the column-mates with fifteen times the cell's N1
+if {![dict exists $cell XMN1] || ![dict exists $path XMATES1]} {
+    puts "check_read_path: XMATES1 FAILED, missing from the cell or the deck"
+    incr failures
+} else {
+    lassign [dict get $cell XMN1] model width length area perimeter
+    check XMATES1 [dict get $path XMATES1] \
+        [list $model [expr {15 * $width}] $length [expr {15 * $area}] [expr {15 * $perimeter}]]
+}
+
+# Compare the off devices with the sizes that the deck's capacitors were measured at
+set measured {
+    cell XMP1 {sky130_fd_pr__pfet_01v8 3.0 0.29 0.87 6.58}
+    cell XMN2 {sky130_fd_pr__nfet_01v8_lvt 1.5 0.2 0.435 3.58}
+    cell XMN3 {sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 0.725 5.58}
+    column XMCLAMP {sky130_fd_pr__nfet_01v8 4.0 0.15 1.16 8.58}
+    column XMPCH {sky130_fd_pr__pfet_01v8 0.84 0.15 0.2436 2.26}
+    column XMPS {sky130_fd_pr__pfet_01v8 2.0 0.15 0.58 4.58}
+    column XMNA {sky130_fd_pr__nfet_01v8 1.0 0.15 0.29 2.58}
+    column XMNB {sky130_fd_pr__nfet_01v8 1.0 0.15 0.29 2.58}
+}
+foreach {source name sizes} $measured {
+    set netlist [set $source]
+    if {![dict exists $netlist $name]} {
+        puts "check_read_path: $name FAILED, missing from the $source"
         incr failures
         continue
     }
-    lassign [dict get $cell $device] model width length area perimeter
-    check $mates [dict get $path $mates] \
-        [list $model [expr {15 * $width}] $length [expr {15 * $area}] [expr {15 * $perimeter}]]
+    check "$name (capacitor)" [dict get $netlist $name] $sizes
 }
 
 puts "check_read_path: $failures failures"
