@@ -162,34 +162,55 @@ The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 
 
 ### The mismatch read bench
 
-The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) now times the whole macro in each sample. It reads a 0 from 256 read paths at once, each a goa5t_bitcell with its own copy of the column's periphery and fifteen column-mates at 1, and takes the eight paths of word 31 through goa5t_readout. It then strobes the one goa5t_delayline of the deck code by code, as the calibration does, and stops once the code in use is timed. The deck's opening comment says what stands for what. The figures per sample are:
+The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) times the whole macro in each sample. It holds 256 read paths, each one bit with its own BLB, WE and BL, and takes the eight paths of word 31 through goa5t_readout. Read B reads a 0 from all 256 paths at once against fifteen column-mates at 1, the slow content. Read A then reads row 15 alone with word 31's column-mates at 0, the content that the calibration meets after the march's writes, and the one goa5t_delayline of the deck is strobed code by code as the calibration does, until the code in use is timed. Both reads are timed from the control's wordline enable (ACCESS), which also starts the strobe. The deck's opening comment says what stands for what. The figures per sample are:
 
 | Figure | Meaning |
 |---|---|
-| read_spread_ns | slowest BL of the 256 paths less the slowest of word 31's eight |
-| first_code, code_in_use | first code whose strobe comes at or after word 31's slowest capture input, and the code one above it (at most 7) |
+| read_spread_ns | slowest BL of the 256 paths in read B less the slowest of word 31's eight in read A |
+| content_shift_ns | slowest BL of word 31 in read B less its slowest in read A |
+| first_code, code_in_use | first code whose strobe comes at or after word 31's slowest capture input in read A, and the code one above it (at most 7) |
 | guard_step_ns | delay of the code in use less that of the first code |
-| guard_margin_ns | guard_step_ns less read_spread_ns (row guard_margin, at least 0 at ss and fs, every one of 40 samples) |
-| read_mean_ns, read_sigma_ns | mean and sigma of the 256 WL-to-BL times of the macro |
+| guard_margin_ns | guard_step_ns less read_spread_ns (row guard_margin, at least 0 at ss and fs in every sample) |
+| read_mean_ns, read_sigma_ns | mean and sigma of the 256 WL-to-BL times of read B |
 
-Because every path has its own column periphery, the 16 bits of a column do not share a draw as they do in the macro, so the slowest of 256 lies later and the spread is pessimistic. A setup time of the capture flop is not counted in the choice of the first code.
+A setup time of the capture flop is not counted in the choice of the first code. CI runs the row over samples 1 to 8 at ss and fs (signoff/goa5t.toml), and `make mismatch-read` runs the same bench over 40 samples (row guard_margin_long in benches/mismatch_read.toml).
 
-All figures below come from `signoff sim signoff/goa5t.toml mismatch_read --corner ss,fs --samples 40 -j 2` at commit 3a8711f, where the bench was still in the sign-off configuration (schematic, 2026-12-25). Every sample met the row.
+#### Memory and CPU time
 
-| Corner | First code | Guard step (ns) | Read spread (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
-|---|---|---|---|---|---|---|
-| ss | 3 in all 40 | 0.561 to 0.725 | 0 to 0.270 | 0.348 to 0.674 | 0.077 to 0.091 | 2.01 to 2.10 |
-| fs | 2 in 25, 3 in 15 | 0.277 to 0.315 | 0 to 0.067 | 0.235 to 0.310 | 0.020 to 0.024 | 0.70 to 0.73 |
+Every kit transistor is a subcircuit whose model card is rebuilt for each instance, because the card depends on the instance's width and on its own mismatch draw. Memory therefore grows with the number of transistors, by about 0.8 MB each, with mismatch on or off (scratch decks of 100 and 400 nfet_01v8 at ss under signoff's settings, 98 and 335 MB). The bench of commit 350d3f8 held about 6600 transistors, 16 in each path, and took 4.3 GB and 91 s of CPU per sample at ss (`signoff sim benches/mismatch_read.toml mismatch_read --corner ss --samples 2 -j 1`, 172 s of user time for two samples). The present bench keeps as kit devices only what carries the read of a 0: the cell's P2, N1 and N3, the column's MPW and MEVAL, and one N1 of fifteen times the cell's width for the column-mates, whose gate load on WE follows their content. Every device that is off in the read is a capacitor holding its charge over the read's swing, measured at ss in a scratch deck:
 
-The sigma within one macro is 0.084 ns on average at ss, against the 0.21 ns of the estimate above, so the step covers the spread with about 0.35 ns to spare at ss and 0.24 ns at fs. Because the spread scales with the sigma, the row would fail at ss with a step below 0.270 ns, or with a sigma of the macro's reads about twice today's (near 0.18 ns) at today's step. At fs it would fail with a step below 0.067 ns, or with a sigma about four times today's.
+| Device | Node | Capacitor |
+|---|---|---|
+| P1 (gate) | QB | 2.66 fF |
+| N2 | X | 1.16 fF |
+| fifteen N3 of the mates, and the clamp | BLB | 29.2 and 3.5 fF |
+| MPS, MNA and MNB | WE | 4.65 fF |
+| MPCH | BL | 0.52 fF |
+| mux2_1 input (rows 0 to 14) | BL | 0.85 fF |
+| MNB and clamp gates | RDB | 7.3 fF each path |
 
-Each device instance draws its own mismatch with the kit's models. In a run at ss without mismatch the 256 identical paths read within 2 ps of each other (sigma 0.8 ps), and in sample 1 at ss the identical paths 1 and 3 of row 15 differ by 62 ps (126 ps in sample 2). The bench refuses a mismatch run whose paths all read alike.
+The clamp, WE's pull-down and the precharge act only between the reads and are ideal switches turned by RDB and PCH_B. With behavioural current sources in their place a sample took 42 s, a quarter of it in the 768 sources. One lumped inverter drives RDB for all paths, and one each drives RD and PCH_B, with the wire of 32 half rows. The bench now holds about 2270 transistors, and tests/check_read_path.tcl checks both the copied sizes and the sizes at which each capacitor was measured.
 
-A sample takes 79 s of CPU at ss and 4.3 GB of memory (two samples in `signoff sim ... --corner ss --samples 2 -j 1`, 157 s), and the 80 samples above took 6777 s of CPU, or 57 minutes of wall time on two cores. Three choices keep it there. The cells start from `.ic` values with `uic`, because the operating point with a `.ic` on 256 cells took about a minute of CPU alone. The strobe walk stops at the code in use, because each code costs about 10 s with the 256 paths in the matrix. The step control is trtol 1 with steps of at most 0.25 ns: against a run with 25 ps steps at ss without mismatch, the guard step moved by 7 ps and the mean read time by 11 ps, while the default trtol of 7 had moved the guard step by 90 ps in an earlier cut of the bench. A first structure with a whole goa5t_column in every path grew past 15 GB before its transient started and was stopped.
+Without mismatch at ss, read B's mean WL-to-BL time is 3.008 ns against 2.989 ns for the full structure of commit 350d3f8, and read A gives the same first code (3) and guard step (0.646 ns) as that structure with every mate at 0 (scratch copies of the old deck, `signoff sim --samples 0`). Under mismatch, the sigma of the 256 reads at ss was 0.104 and 0.111 ns in samples 1 and 2, against 0.108 and 0.110 ns for the old structure (whose devices draw other values). The spread within read B (read_spread_ns less content_shift_ns) was 0.157 and 0.282 ns there, against 0.196 and 0.214 ns.
 
-The bench and its row now sit in benches/mismatch_read.toml, outside the sign-off configuration, and `make mismatch-read` runs them two samples at a time. At 4.3 GB a sample, three samples beside the five marches (about 1.8 GB each) would come near the 24 GB of a CI machine, and the 80 samples would add about 113 minutes of CPU to CI. A bench with one periphery per column of 16 bits, as in the core, would hold far fewer devices with their own mismatch models, and is the next attempt.
+#### Results
 
-In this bench word 31 passes first at code 3 at ss, against fifteen column-mates at 1, while the march, which calibrates with every cell at 0, keeps code 2. The row covers mismatch only. How far the read of a 0 moves between the calibration's content and the slowest content is not covered and stays on the pending list.
+All figures below come from `make mismatch-read` (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs) at commit c67c26a, schematic. The CI row is the same run's samples 1 to 8.
+
+Every sample misses the row at both corners, because the content shift is larger than the guard step (section below).
+
+| Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
+|---|---|---|---|---|---|---|---|
+| ss | 3 in all 40 | 0.563 to 0.751 | 0.996 to 1.250 | 0.894 to 1.003 | -0.623 to -0.321 | 0.091 to 0.116 | 2.958 to 3.037 |
+| fs | 2 in 11, 3 in 29 | 0.277 to 0.324 | 0.347 to 0.412 | 0.289 to 0.315 | -0.118 to -0.058 | 0.025 to 0.032 | 1.051 to 1.078 |
+
+Over samples 1 to 8, as CI runs them, the guard margin is -0.533 to -0.348 ns at ss (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss --samples 8`, the same samples as the record, 329 s of CPU) and -0.097 to -0.065 ns at fs (samples 1 to 8 of the record). A sample takes 1.34 GB (maximum resident set size) and the 80 samples took 2991 s of CPU (user and system, measured with /usr/bin/time around the make target), 37 s a sample, or 25 minutes of wall time on two cores beside other work. The eight samples at each corner add about 10 minutes of CPU to CI.
+
+## Calibration content hides the slow read
+
+The calibration reads word 31 after the march has written 0 to every cell, so each of its bits reads against fifteen column-mates at 0, while a bit that holds 0 among fifteen ones reads later. In the mismatch read bench without mismatch, word 31 reads 0.879 ns later against mates at 1 than against mates at 0 at ss, and 0.284 ns later at fs, against guard steps of 0.646 and 0.307 ns (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss,fs --samples 0`, commit c67c26a, schematic). Scratch copies of the full structure of commit 350d3f8, with every mate at 1 and then at 0, gave 0.946 ns at ss, so the shift does not come from the capacitors that stand for the off devices. The guard margin is then negative even without mismatch: -0.274 ns at ss and -0.027 ns at fs.
+
+The cause is WE. The weak MPW (1.2/0.5 um) raises it through 25 fF of wiring and fifteen N1 gates. Mates at 1 hold QB and X at ground, so their N1 channels are full (about 38 fF from their size), while mates at 0 let X follow WE, so their gates take less charge. The hammer bench's missed read of 0 at ss has the same cause. It has not been fixed. The calibration could read against the slow content (fifteen ones written beside word 31 before its read), or WE could rise faster (the wider MPW that the hammer notes propose), and either must then be timed again by this bench.
 
 ## March logic not loaded
 
