@@ -2,18 +2,18 @@ goa5t read time over mismatch against the strobe's guard step
 
 * What stands for what. Each of the 256 read paths is one bit of the macro,
 * with its own BLB, WE and BL as if it were alone in its column. The devices
-* that carry the read of a 0 are kit devices with their own mismatch: the
-* cell's P2, N1 and N3, the column's pull-up MPW and evaluate device MEVAL,
-* and one N1 of fifteen times the cell's width for the fifteen column-mates
-* on WE, whose gate load follows their content and whose mismatch is that of
-* the mean of fifteen devices. The devices that are off in a read of 0 are
-* capacitors with their charge over the read's swing at ss: P1's gate on QB,
-* N2 on X, the mates' N3 and the clamp on BLB, MPS, MNA and MNB on WE, MPCH
-* on BL, and in rows 0 to 14 a mux2_1 input on BL. The cell's low node Q is
-* at ground. The clamp, WE's pull-down and the precharge, which act only
-* between reads, are switches turned by RDB and PCH_B. One inverter of
-* 256 times the width of inv_1 drives RDB for every path, and one of 32 times
-* that of inv_2 each drives RD and PCH_B, with the wire of 32 half rows.
+* that carry the read of a 0 or act between reads are kit devices with their
+* own mismatch: the cell's P2, N1 and N3, the column's pull-up MPW, WE
+* pull-down MNA and MNB (MNA's gate at the supply, as WRITE1B is in a read),
+* clamp MCLAMP, precharge MPCH and evaluate device MEVAL, and one N1 of
+* fifteen times the cell's width for the fifteen column-mates on WE, whose
+* gate load follows their content and whose mismatch is that of the mean of
+* fifteen devices. The other devices that are off in a read of 0 are
+* capacitors with their charge over the read's 0.8 V swing at ss: P1's gate on
+* QB, N2 on X, the mates' N3 on BLB, MPS on WE, and in rows 0 to 14 a mux2_1
+* input on BL. The cell's low node Q is at ground. One inverter of 256 times
+* the width of inv_1 drives RDB for every path, and one of 32 times that of
+* inv_2 each drives RD and PCH_B, with the wire of 32 half rows.
 *
 * Read B times all 256 paths against mates at 1 (the slow content) with ALL
 * high, so that every row follows WLEN. Read A then reads row 15 alone with
@@ -21,10 +21,6 @@ goa5t read time over mismatch against the strobe's guard step
 * and the strobe walk follows it. Row 15's odd paths, through goa5t_readout,
 * are the eight bits of word 31. WLEN and START come through the cells of
 * goa5t_ctrl's read path, so the reads and the strobe keep the core's timing.
-
-* Switches stand for the devices that act only between reads, because a
-* behavioural source in each of the 256 paths cost a quarter of the CPU time.
-.model between_reads sw vt={0.5 * vdd} vh=0.1 ron=1k roff=1e12
 
 * one bit: the read cell's on devices, its column-mates and its column's periphery
 .subckt read_path wl rdb pch_b mates_qb bl vdd
@@ -34,6 +30,10 @@ XMN3 x wl blb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 
 .ic v(qb)={vdd}
 XMATES1 mates_qb we mates_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=22.5 nf=1 ad=6.525 as=6.525 pd=53.7 ps=53.7
 XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMNA we vdd pulldown 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB pulldown rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPCH bl pch_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMEVAL bl blb 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwire wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb we 0 bl 0 goa5t_colwire
 
@@ -41,14 +41,8 @@ xwire wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb we 0 bl 0 goa5t_colwire
 cp1 qb 0 2.66f
 cn2 x 0 1.16f
 cmates mates_x 0 46.7f
-cblb blb 0 32.7f
-cwe we 0 4.65f
-cpch bl 0 0.52f
-
-* clamp, WE pull-down and precharge, off during a read
-sclamp blb 0 rdb 0 between_reads
-spulldown we 0 rdb 0 between_reads
-sprecharge vdd bl vdd pch_b between_reads
+cblb blb 0 29.2f
+cwe we 0 0.94f
 .ends
 
 * sixteen bits on one wordline
@@ -154,8 +148,6 @@ XMRDBN rdb rd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=166.4 nf=1
 XMRDBP rdb rd vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=256 nf=1
 crd rd 0 1280f
 cpchwire pch_b 0 1280f
-cpchgates pch_b 0 276f
-crdbgates rdb 0 1868f
 
 * read path of goa5t_ctrl from the clamp gate to WLEN and START, with its loads
 xclamp rd rd 0 reset 0 0 vdd vdd clamp_gate sky130_fd_sc_hd__nor4_1

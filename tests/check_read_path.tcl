@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Read path sizes of the mismatch bench
 
-# The mismatch bench copies the cell's and the column's on devices into each
-# read path, lumps fifteen column-mates into one N1, and stands capacitors
-# measured at fixed sizes for the off devices. Check every copied size, and
-# every size a capacitor was measured at, against the netlisted column and
-# cell, so that a resized column cannot leave the bench behind.
+# The mismatch bench copies the cell's on devices and the column's periphery
+# into each read path, lumps fifteen column-mates into one N1, and stands
+# capacitors measured at fixed sizes for the other off devices. Check every
+# copied size, every size a capacitor was measured at and every measured
+# value, so that a resized column cannot leave the bench behind.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set failures 0
 
@@ -71,7 +71,11 @@ if {![regexp {\.subckt read_path .*?\.ends} $deck path_text]} {
 set path [devices $path_text]
 
 # Compare the copied devices one to one
-foreach {source name} {cell XMP2 cell XMN1 cell XMN3 column XMPW column XMEVAL} {
+set copied {
+    cell XMP2 cell XMN1 cell XMN3
+    column XMPW column XMNA column XMNB column XMCLAMP column XMPCH column XMEVAL
+}
+foreach {source name} $copied {
     set netlist [set $source]
     if {![dict exists $netlist $name] || ![dict exists $path $name]} {
         puts "check_read_path: $name FAILED, missing from the $source or the deck"
@@ -91,18 +95,20 @@ if {![dict exists $cell XMN1] || ![dict exists $path XMATES1]} {
         [list $model [expr {15 * $width}] $length [expr {15 * $area}] [expr {15 * $perimeter}]]
 }
 
-# Compare the off devices with the sizes that the deck's capacitors were measured at
+# Compare the off devices with the sizes and values that the deck's capacitors were measured at
 set measured {
-    cell XMP1 {sky130_fd_pr__pfet_01v8 3.0 0.29 0.87 6.58}
-    cell XMN2 {sky130_fd_pr__nfet_01v8_lvt 1.5 0.2 0.435 3.58}
-    cell XMN3 {sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 0.725 5.58}
-    column XMCLAMP {sky130_fd_pr__nfet_01v8 4.0 0.15 1.16 8.58}
-    column XMPCH {sky130_fd_pr__pfet_01v8 0.84 0.15 0.2436 2.26}
-    column XMPS {sky130_fd_pr__pfet_01v8 2.0 0.15 0.58 4.58}
-    column XMNA {sky130_fd_pr__nfet_01v8 1.0 0.15 0.29 2.58}
-    column XMNB {sky130_fd_pr__nfet_01v8 1.0 0.15 0.29 2.58}
+    cp1 2.66f cell XMP1 {sky130_fd_pr__pfet_01v8 3.0 0.29 0.87 6.58}
+    cn2 1.16f cell XMN2 {sky130_fd_pr__nfet_01v8_lvt 1.5 0.2 0.435 3.58}
+    cblb 29.2f cell XMN3 {sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 0.725 5.58}
+    cwe 0.94f column XMPS {sky130_fd_pr__pfet_01v8 2.0 0.15 0.58 4.58}
 }
-foreach {source name sizes} $measured {
+set capacitors [dict create]
+foreach line [split $path_text \n] {
+    if {[regexp -nocase {^\s*(c\w+)\s+\S+\s+\S+\s+(\S+)} $line -> name value]} {
+        dict set capacitors [string tolower $name] $value
+    }
+}
+foreach {capacitor value source name sizes} $measured {
     set netlist [set $source]
     if {![dict exists $netlist $name]} {
         puts "check_read_path: $name FAILED, missing from the $source"
@@ -110,6 +116,24 @@ foreach {source name sizes} $measured {
         continue
     }
     check "$name (capacitor)" [dict get $netlist $name] $sizes
+    if {![dict exists $capacitors $capacitor]} {
+        puts "check_read_path: $capacitor FAILED, missing from the deck"
+        incr failures
+        continue
+    }
+    check $capacitor [dict get $capacitors $capacitor] $value
+}
+
+# Refuse an ideal switch or behavioural source in the read path
+foreach line [split $path_text \n] {
+    if {[regexp -nocase {^\s*([sbwefgh]\w*)\s} $line -> name]} {
+        puts "check_read_path: $name FAILED, an ideal element stands in the read path"
+        incr failures
+    }
+}
+if {[regexp -nocase {\.model\s+\S+\s+c?sw\M} $deck]} {
+    puts "check_read_path: FAILED, the deck defines a switch model"
+    incr failures
 }
 
 puts "check_read_path: $failures failures"
