@@ -83,7 +83,7 @@ All figures below come from the CI run on a clean clone of commit c2d8e31 (2026-
 | drift_errors (own) | 0 reads | 1 at fs, missed (pending), 0 elsewhere | drift |
 | standby_settled (own) | at most 1 % | 0.28 % at ss, met | standby |
 | standby_split (own) | at least 80 % | 98.3 % at fs, met | standby |
-| guard_margin (own) | at least 0 ns | -0.623 ns at ss, missed (pending), -0.118 ns at fs | mismatch_read, 8 samples at ss and fs in CI, 40 by `make mismatch-read` (commit c67c26a, not yet in a CI run) |
+| guard_margin (own) | at least 0 ns | -0.751 ns at ss, missed (pending), -0.138 ns at fs | mismatch_read, 8 samples at ss and fs (`signoff sim`, commit 906d926, schematic, not yet in a CI run) |
 
 goa5t ended in SIGNOFF FAIL in that run, on drift_errors at fs alone, which was then listed. Every other miss was on the pending list. goa5t_column ended in SIGNOFF PASS.
 
@@ -143,7 +143,7 @@ The project's own tests take a few seconds and can be run alone:
 |---|---|
 | generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
-| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell or stands capacitors for (tests/check_read_path.tcl) |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell or stands capacitors for, the capacitors' values, and that the bench holds no ideal switch (tests/check_read_path.tcl) |
 | column-test | the column bench's read count (benches/column_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
 | drift-test | the drift bench's read count (benches/drift_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |

@@ -177,38 +177,50 @@ A setup time of the capture flop is not counted in the choice of the first code.
 
 #### Memory and CPU time
 
-Every kit transistor is a subcircuit whose model card is rebuilt for each instance, because the card depends on the instance's width and on its own mismatch draw. Memory therefore grows with the number of transistors, by about 0.8 MB each, with mismatch on or off (scratch decks of 100 and 400 nfet_01v8 at ss under signoff's settings, 98 and 335 MB). The bench of commit 350d3f8 held about 6600 transistors, 16 in each path, and took 4.3 GB and 91 s of CPU per sample at ss (`signoff sim benches/mismatch_read.toml mismatch_read --corner ss --samples 2 -j 1`, 172 s of user time for two samples). The present bench keeps as kit devices only what carries the read of a 0: the cell's P2, N1 and N3, the column's MPW and MEVAL, and one N1 of fifteen times the cell's width for the column-mates, whose gate load on WE follows their content. Every device that is off in the read is a capacitor holding its charge over the read's swing, measured at ss in a scratch deck:
+Every kit transistor is a subcircuit whose model card is rebuilt for each instance, because the card depends on the instance's width and on its own mismatch draw. Memory therefore grows with the number of transistors, by about 0.8 MB each, with mismatch on or off (scratch decks of 100 and 400 nfet_01v8 at ss under signoff's settings, 98 and 335 MB). The bench of commit 350d3f8 held about 6600 transistors, 16 in each path, and took 4.3 GB and 91 s of CPU per sample at ss (`signoff sim benches/mismatch_read.toml mismatch_read --corner ss --samples 2 -j 1`, 172 s of user time for two samples). The present bench keeps as kit devices what carries the read of a 0 and what acts between reads: the cell's P2, N1 and N3, the column's MPW, MNA, MNB, MCLAMP, MPCH and MEVAL at the column's sizes and junction areas, and one N1 of fifteen times the cell's width for the column-mates, whose gate load on WE follows their content. MNA's gate is tied to the supply, where WRITE1B sits in a read. Every other device that is off in the read is a capacitor holding its charge over the read's swing of 0.8 V (BLB rising, WE rising, BL falling), measured at ss in a scratch deck that ramps the device's terminal with the others at their read bias:
 
 | Device | Node | Capacitor |
 |---|---|---|
 | P1 (gate) | QB | 2.66 fF |
 | N2 | X | 1.16 fF |
-| fifteen N3 of the mates, and the clamp | BLB | 29.2 and 3.5 fF |
-| MPS, MNA and MNB | WE | 4.65 fF |
-| MPCH | BL | 0.52 fF |
+| fifteen N3 of the mates | BLB | 29.2 fF |
+| MPS | WE | 0.94 fF |
 | mux2_1 input (rows 0 to 14) | BL | 0.85 fF |
-| MNB and clamp gates | RDB | 7.3 fF each path |
 
-The clamp, WE's pull-down and the precharge act only between the reads and are ideal switches turned by RDB and PCH_B. With behavioural current sources in their place a sample took 42 s, a quarter of it in the 768 sources. One lumped inverter drives RDB for all paths, and one each drives RD and PCH_B, with the wire of 32 half rows. The bench now holds about 2270 transistors, and tests/check_read_path.tcl checks both the copied sizes and the sizes at which each capacitor was measured.
+One lumped inverter drives RDB for all paths, and one each drives RD and PCH_B, with the wire of 32 half rows. The bench holds about 3300 transistors, and tests/check_read_path.tcl checks the copied sizes, the sizes at which each capacitor was measured, the capacitors' values, and that no ideal switch or behavioural source is left in the deck.
 
-Without mismatch at ss, read B's mean WL-to-BL time is 3.008 ns against 2.989 ns for the full structure of commit 350d3f8, and read A gives the same first code (3) and guard step (0.646 ns) as that structure with every mate at 0 (scratch copies of the old deck, `signoff sim --samples 0`). Under mismatch, the sigma of the 256 reads at ss was 0.104 and 0.111 ns in samples 1 and 2, against 0.108 and 0.110 ns for the old structure (whose devices draw other values). The spread within read B (read_spread_ns less content_shift_ns) was 0.157 and 0.282 ns there, against 0.196 and 0.214 ns.
+Commit c67c26a had ideal switches (`sw`, 1 kOhm on) in place of the clamp, the WE pull-down and the precharge, with capacitors for their charge while off (3.5 fF of clamp on BLB, 4.65 fF of MPS, MNA and MNB on WE, 0.52 fF of MPCH on BL) and for their gates (7.3 fF a path on RDB, 1.08 fF on PCH_B). The specification allows no ideal switch in the IP's blocks, so commit 906d926 put the kit devices back and dropped those capacitors. The same scratch deck gives 3.47 fF for the clamp, 29.15 fF for the mates' N3, 4.65 fF for MPS, MNA and MNB together and 0.52 fF for MPCH over the 0.8 V swing, so the old values came from the same method. The kit devices cost memory and CPU: a sample now takes 2.15 GB (maximum resident set size) and 59 s of CPU at ss, against 1.34 GB and 37 s with the switches (`signoff sim -j 1 signoff/goa5t.toml mismatch_read --corner ss --samples 2`, commit 906d926, 119 s of user and system time for two samples).
+
+Without mismatch the kit devices read a little sooner than the switches (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss,fs --samples 0`, commits c67c26a and 906d926, schematic):
+
+| Figure | ss, switches | ss, kit devices | fs, switches | fs, kit devices |
+|---|---|---|---|---|
+| read_mean_ns | 3.008 | 2.953 (-1.9 %) | 1.068 | 1.052 (-1.4 %) |
+| content_shift_ns | 0.879 | 0.850 (-3.2 %) | 0.284 | 0.264 (-7.1 %) |
+| read_spread_ns | 0.920 | 0.890 (-3.2 %) | 0.334 | 0.318 (-4.8 %) |
+| guard_step_ns (first code 3) | 0.646 | 0.646 | 0.307 | 0.307 |
+| guard_margin_ns | -0.274 | -0.244 | -0.027 | -0.011 |
+
+The move comes from the WE pull-down alone. Its share of the 4.65 fF (3.71 fF for MNA and MNB) holds their charge over the first 0.8 V of WE, but MNA's channel empties as WE rises towards the supply less its threshold, so over the whole rise they hold only 2.34 fF. WE then rises sooner, most of all against mates at 1, where it climbs longest. A scratch copy of the switch deck with only MNA and MNB as kit devices gave a mean of 2.953 ns and a content shift of 0.847 ns at ss, within 0.4 % of the present bench. The strobe, whose delay line carries no switch, is unchanged.
+
+The switch version was also held against the full structure of commit 350d3f8 (scratch copies of that deck, `signoff sim --samples 0`). Without mismatch at ss, read B's mean WL-to-BL time was 3.008 ns against 2.989 ns there (2.953 ns in the present bench), and read A gave the same first code (3) and guard step (0.646 ns) as that structure with every mate at 0. Under mismatch, the sigma of the 256 reads at ss in samples 1 and 2 was 0.104 and 0.111 ns with the switches, 0.108 and 0.110 ns for the full structure (whose devices draw other values) and 0.102 and 0.100 ns in the present bench. The spread within read B (read_spread_ns less content_shift_ns) was 0.157 and 0.282 ns with the switches, 0.196 and 0.214 ns for the full structure and 0.116 and 0.225 ns in the present bench.
 
 #### Results
 
-All figures below come from `make mismatch-read` (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs) at commit c67c26a, schematic. The CI row is the same run's samples 1 to 8.
-
-Every sample misses the row at both corners, because the content shift is larger than the guard step (section below).
+The CI row over samples 1 to 8 was run on the present bench with `signoff sim signoff/goa5t.toml mismatch_read --corner ss,fs --samples 8 -j 2` at commit 906d926, schematic. It took 1018 s of CPU (user and system, /usr/bin/time around the command), 64 s a sample, and at most 2.15 GB for one run. Every sample misses the row at both corners, because the content shift is larger than the guard step (section below).
 
 | Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
 |---|---|---|---|---|---|---|---|
-| ss | 3 in all 40 | 0.563 to 0.751 | 0.996 to 1.250 | 0.894 to 1.003 | -0.623 to -0.321 | 0.091 to 0.116 | 2.958 to 3.037 |
-| fs | 2 in 11, 3 in 29 | 0.277 to 0.324 | 0.347 to 0.412 | 0.289 to 0.315 | -0.118 to -0.058 | 0.025 to 0.032 | 1.051 to 1.078 |
+| ss | 3 in all 8 | 0.592 to 0.695 | 0.964 to 1.376 | 0.868 to 0.957 | -0.751 to -0.305 | 0.098 to 0.112 | 2.918 to 2.951 |
+| fs | 2 in 1, 3 in 7 | 0.288 to 0.311 | 0.334 to 0.433 | 0.274 to 0.294 | -0.138 to -0.023 | 0.026 to 0.031 | 1.039 to 1.055 |
 
-Over samples 1 to 8, as CI runs them, the guard margin is -0.533 to -0.348 ns at ss (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss --samples 8`, the same samples as the record, 329 s of CPU) and -0.097 to -0.065 ns at fs (samples 1 to 8 of the record). A sample takes 1.34 GB (maximum resident set size) and the 80 samples took 2991 s of CPU (user and system, measured with /usr/bin/time around the make target), 37 s a sample, or 25 minutes of wall time on two cores beside other work. The eight samples at each corner add about 10 minutes of CPU to CI.
+The worst margin at ss comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
+
+The 40-sample record of `make mismatch-read` (row guard_margin_long) was made with the ideal switches at commit c67c26a and has not been rerun on the present bench. It gave a guard margin of -0.623 to -0.321 ns at ss and -0.118 to -0.058 ns at fs, with a content shift of 0.894 to 1.003 ns at ss against a guard step of 0.563 to 0.751 ns, and took 2991 s of CPU for 80 samples (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs, schematic). At 64 s a sample a rerun would take about 85 minutes of CPU.
 
 ## Calibration content hides the slow read
 
-The calibration reads word 31 after the march has written 0 to every cell, so each of its bits reads against fifteen column-mates at 0, while a bit that holds 0 among fifteen ones reads later. In the mismatch read bench without mismatch, word 31 reads 0.879 ns later against mates at 1 than against mates at 0 at ss, and 0.284 ns later at fs, against guard steps of 0.646 and 0.307 ns (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss,fs --samples 0`, commit c67c26a, schematic). Scratch copies of the full structure of commit 350d3f8, with every mate at 1 and then at 0, gave 0.946 ns at ss, so the shift does not come from the capacitors that stand for the off devices. The guard margin is then negative even without mismatch: -0.274 ns at ss and -0.027 ns at fs.
+The calibration reads word 31 after the march has written 0 to every cell, so each of its bits reads against fifteen column-mates at 0, while a bit that holds 0 among fifteen ones reads later. In the mismatch read bench without mismatch, word 31 reads 0.850 ns later against mates at 1 than against mates at 0 at ss, and 0.264 ns later at fs, against guard steps of 0.646 and 0.307 ns (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss,fs --samples 0`, commit 906d926, schematic). Scratch copies of the full structure of commit 350d3f8, with every mate at 1 and then at 0, gave 0.946 ns at ss, so the shift does not come from the capacitors that stand for the off devices. The guard margin is then negative even without mismatch: -0.244 ns at ss and -0.011 ns at fs.
 
 The cause is WE. The weak MPW (1.2/0.5 um) raises it through 25 fF of wiring and fifteen N1 gates. Mates at 1 hold QB and X at ground, so their N1 channels are full (about 38 fF from their size), while mates at 0 let X follow WE, so their gates take less charge. The hammer bench's missed read of 0 at ss has the same cause. It has not been fixed. The calibration could read against the slow content (fifteen ones written beside word 31 before its read), or WE could rise faster (the wider MPW that the hammer notes propose), and either must then be timed again by this bench.
 
