@@ -176,34 +176,67 @@ The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 
 
 ### The mismatch read bench
 
-The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) now times the whole macro in each sample. It reads a 0 from 256 read paths at once, each a goa5t_bitcell with its own copy of the column's periphery and fifteen column-mates at 1, and takes the eight paths of word 31 through goa5t_readout. It then strobes the one goa5t_delayline of the deck code by code, as the calibration does, and stops once the code in use is timed. The deck's opening comment says what stands for what. The figures per sample are:
+The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) times the whole macro in each sample. It holds 256 read paths, each one bit with its own BLB, WE and BL, and takes the eight paths of word 31 through goa5t_readout. Read B reads a 0 from all 256 paths at once against fifteen column-mates at 1, the slow content. Read A then reads row 15 alone with word 31's column-mates at 0, the content that the calibration meets after the march's writes, and the one goa5t_delayline of the deck is strobed code by code as the calibration does, until the code in use is timed. Both reads are timed from the control's wordline enable (ACCESS), which also starts the strobe. The deck's opening comment says what stands for what. The figures per sample are:
 
 | Figure | Meaning |
 |---|---|
-| read_spread_ns | slowest BL of the 256 paths less the slowest of word 31's eight |
-| first_code, code_in_use | first code whose strobe comes at or after word 31's slowest capture input, and the code one above it (at most 7) |
+| read_spread_ns | slowest BL of the 256 paths in read B less the slowest of word 31's eight in read A |
+| content_shift_ns | slowest BL of word 31 in read B less its slowest in read A |
+| first_code, code_in_use | first code whose strobe comes at or after word 31's slowest capture input in read A, and the code one above it (at most 7) |
 | guard_step_ns | delay of the code in use less that of the first code |
-| guard_margin_ns | guard_step_ns less read_spread_ns (row guard_margin, at least 0 at ss and fs, every one of 40 samples) |
-| read_mean_ns, read_sigma_ns | mean and sigma of the 256 WL-to-BL times of the macro |
+| guard_margin_ns | guard_step_ns less read_spread_ns (row guard_margin, at least 0 at ss and fs in every sample) |
+| read_mean_ns, read_sigma_ns | mean and sigma of the 256 WL-to-BL times of read B |
 
-Because every path has its own column periphery, the 16 bits of a column do not share a draw as they do in the macro, so the slowest of 256 lies later and the spread is pessimistic. A setup time of the capture flop is not counted in the choice of the first code.
+A setup time of the capture flop is not counted in the choice of the first code. CI runs the row over samples 1 to 8 at ss and fs (signoff/goa5t.toml), and `make mismatch-read` runs the same bench over 40 samples (row guard_margin_long in benches/mismatch_read.toml).
 
-All figures below come from `signoff sim signoff/goa5t.toml mismatch_read --corner ss,fs --samples 40 -j 2` at commit 3a8711f, where the bench was still in the sign-off configuration (schematic, 2026-12-25). Every sample met the row.
+#### Memory and CPU time
 
-| Corner | First code | Guard step (ns) | Read spread (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
-|---|---|---|---|---|---|---|
-| ss | 3 in all 40 | 0.561 to 0.725 | 0 to 0.270 | 0.348 to 0.674 | 0.077 to 0.091 | 2.01 to 2.10 |
-| fs | 2 in 25, 3 in 15 | 0.277 to 0.315 | 0 to 0.067 | 0.235 to 0.310 | 0.020 to 0.024 | 0.70 to 0.73 |
+Every kit transistor is a subcircuit whose model card is rebuilt for each instance, because the card depends on the instance's width and on its own mismatch draw. Memory therefore grows with the number of transistors, by about 0.8 MB each, with mismatch on or off (scratch decks of 100 and 400 nfet_01v8 at ss under signoff's settings, 98 and 335 MB). The bench of commit 350d3f8 held about 6600 transistors, 16 in each path, and took 4.3 GB and 91 s of CPU per sample at ss (`signoff sim benches/mismatch_read.toml mismatch_read --corner ss --samples 2 -j 1`, 172 s of user time for two samples). The present bench keeps as kit devices what carries the read of a 0 and what acts between reads: the cell's P2, N1 and N3, the column's MPW, MNA, MNB, MCLAMP, MPCH and MEVAL at the column's sizes and junction areas, and one N1 of fifteen times the cell's width for the column-mates, whose gate load on WE follows their content. MNA's gate is tied to the supply, where WRITE1B sits in a read. Every other device that is off in the read is a capacitor holding its charge over the read's swing of 0.8 V (BLB rising, WE rising, BL falling), measured at ss in a scratch deck that ramps the device's terminal with the others at their read bias:
 
-The sigma within one macro is 0.084 ns on average at ss, against the 0.21 ns of the estimate above, so the step covers the spread with about 0.35 ns to spare at ss and 0.24 ns at fs. Because the spread scales with the sigma, the row would fail at ss with a step below 0.270 ns, or with a sigma of the macro's reads about twice today's (near 0.18 ns) at today's step. At fs it would fail with a step below 0.067 ns, or with a sigma about four times today's.
+| Device | Node | Capacitor |
+|---|---|---|
+| P1 (gate) | QB | 2.66 fF |
+| N2 | X | 1.16 fF |
+| fifteen N3 of the mates | BLB | 29.2 fF |
+| MPS | WE | 0.94 fF |
+| mux2_1 input (rows 0 to 14) | BL | 0.85 fF |
 
-Each device instance draws its own mismatch with the kit's models. In a run at ss without mismatch the 256 identical paths read within 2 ps of each other (sigma 0.8 ps), and in sample 1 at ss the identical paths 1 and 3 of row 15 differ by 62 ps (126 ps in sample 2). The bench refuses a mismatch run whose paths all read alike.
+One lumped inverter drives RDB for all paths, and one each drives RD and PCH_B, with the wire of 32 half rows. The bench holds about 3300 transistors, and tests/check_read_path.tcl checks the copied sizes, the sizes at which each capacitor was measured, the capacitors' values, and that no ideal switch or behavioural source is left in the deck.
 
-A sample takes 79 s of CPU at ss and 4.3 GB of memory (two samples in `signoff sim ... --corner ss --samples 2 -j 1`, 157 s), and the 80 samples above took 6777 s of CPU, or 57 minutes of wall time on two cores. Three choices keep it there. The cells start from `.ic` values with `uic`, because the operating point with a `.ic` on 256 cells took about a minute of CPU alone. The strobe walk stops at the code in use, because each code costs about 10 s with the 256 paths in the matrix. The step control is trtol 1 with steps of at most 0.25 ns: against a run with 25 ps steps at ss without mismatch, the guard step moved by 7 ps and the mean read time by 11 ps, while the default trtol of 7 had moved the guard step by 90 ps in an earlier cut of the bench. A first structure with a whole goa5t_column in every path grew past 15 GB before its transient started and was stopped.
+Commit c67c26a had ideal switches (`sw`, 1 kOhm on) in place of the clamp, the WE pull-down and the precharge, with capacitors for their charge while off (3.5 fF of clamp on BLB, 4.65 fF of MPS, MNA and MNB on WE, 0.52 fF of MPCH on BL) and for their gates (7.3 fF a path on RDB, 1.08 fF on PCH_B). The specification allows no ideal switch in the IP's blocks, so commit 906d926 put the kit devices back and dropped those capacitors. The same scratch deck gives 3.47 fF for the clamp, 29.15 fF for the mates' N3, 4.65 fF for MPS, MNA and MNB together and 0.52 fF for MPCH over the 0.8 V swing, so the old values came from the same method. The kit devices cost memory and CPU: a sample now takes 2.15 GB (maximum resident set size) and 59 s of CPU at ss, against 1.34 GB and 37 s with the switches (`signoff sim -j 1 signoff/goa5t.toml mismatch_read --corner ss --samples 2`, commit 906d926, 119 s of user and system time for two samples).
 
-The bench and its row now sit in benches/mismatch_read.toml, outside the sign-off configuration, and `make mismatch-read` runs them two samples at a time. At 4.3 GB a sample, three samples beside the five marches (about 1.8 GB each) would come near the 24 GB of a CI machine, and the 80 samples would add about 113 minutes of CPU to CI. A bench with one periphery per column of 16 bits, as in the core, would hold far fewer devices with their own mismatch models, and is the next attempt.
+Without mismatch the kit devices read a little sooner than the switches (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss,fs --samples 0`, commits c67c26a and 906d926, schematic):
 
-In this bench word 31 passes first at code 3 at ss, against fifteen column-mates at 1, while the march, which calibrates with every cell at 0, keeps code 2. The row covers mismatch only. How far the read of a 0 moves between the calibration's content and the slowest content is not covered and stays on the pending list.
+| Figure | ss, switches | ss, kit devices | fs, switches | fs, kit devices |
+|---|---|---|---|---|
+| read_mean_ns | 3.008 | 2.953 (-1.9 %) | 1.068 | 1.052 (-1.4 %) |
+| content_shift_ns | 0.879 | 0.850 (-3.2 %) | 0.284 | 0.264 (-7.1 %) |
+| read_spread_ns | 0.920 | 0.890 (-3.2 %) | 0.334 | 0.318 (-4.8 %) |
+| guard_step_ns (first code 3) | 0.646 | 0.646 | 0.307 | 0.307 |
+| guard_margin_ns | -0.274 | -0.244 | -0.027 | -0.011 |
+
+The move comes from the WE pull-down alone. Its share of the 4.65 fF (3.71 fF for MNA and MNB) holds their charge over the first 0.8 V of WE, but MNA's channel empties as WE rises towards the supply less its threshold, so over the whole rise they hold only 2.34 fF. WE then rises sooner, most of all against mates at 1, where it climbs longest. A scratch copy of the switch deck with only MNA and MNB as kit devices gave a mean of 2.953 ns and a content shift of 0.847 ns at ss, within 0.4 % of the present bench. The strobe, whose delay line carries no switch, is unchanged.
+
+The switch version was also held against the full structure of commit 350d3f8 (scratch copies of that deck, `signoff sim --samples 0`). Without mismatch at ss, read B's mean WL-to-BL time was 3.008 ns against 2.989 ns there (2.953 ns in the present bench), and read A gave the same first code (3) and guard step (0.646 ns) as that structure with every mate at 0. Under mismatch, the sigma of the 256 reads at ss in samples 1 and 2 was 0.104 and 0.111 ns with the switches, 0.108 and 0.110 ns for the full structure (whose devices draw other values) and 0.102 and 0.100 ns in the present bench. The spread within read B (read_spread_ns less content_shift_ns) was 0.157 and 0.282 ns with the switches, 0.196 and 0.214 ns for the full structure and 0.116 and 0.225 ns in the present bench.
+
+#### Results
+
+The CI row over samples 1 to 8 was run on the present bench with `signoff sim signoff/goa5t.toml mismatch_read --corner ss,fs --samples 8 -j 2` at commit 906d926, schematic. It took 1018 s of CPU (user and system, /usr/bin/time around the command), 64 s a sample, and at most 2.15 GB for one run. Every sample misses the row at both corners, because the content shift is larger than the guard step (section below).
+
+| Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
+|---|---|---|---|---|---|---|---|
+| ss | 3 in all 8 | 0.592 to 0.695 | 0.964 to 1.376 | 0.868 to 0.957 | -0.751 to -0.305 | 0.098 to 0.112 | 2.918 to 2.951 |
+| fs | 2 in 1, 3 in 7 | 0.288 to 0.311 | 0.334 to 0.433 | 0.274 to 0.294 | -0.138 to -0.023 | 0.026 to 0.031 | 1.039 to 1.055 |
+
+The worst margin at ss comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
+
+The 40-sample record of `make mismatch-read` (row guard_margin_long) was made with the ideal switches at commit c67c26a and has not been rerun on the present bench. It gave a guard margin of -0.623 to -0.321 ns at ss and -0.118 to -0.058 ns at fs, with a content shift of 0.894 to 1.003 ns at ss against a guard step of 0.563 to 0.751 ns, and took 2991 s of CPU for 80 samples (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs, schematic). At 64 s a sample a rerun would take about 85 minutes of CPU.
+
+## Calibration content hides the slow read
+
+The calibration reads word 31 after the march has written 0 to every cell, so each of its bits reads against fifteen column-mates at 0, while a bit that holds 0 among fifteen ones reads later. In the mismatch read bench without mismatch, word 31 reads 0.850 ns later against mates at 1 than against mates at 0 at ss, and 0.264 ns later at fs, against guard steps of 0.646 and 0.307 ns (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss,fs --samples 0`, commit 906d926, schematic). Scratch copies of the full structure of commit 350d3f8, with every mate at 1 and then at 0, gave 0.946 ns at ss, so the shift does not come from the capacitors that stand for the off devices. The guard margin is then negative even without mismatch: -0.244 ns at ss and -0.011 ns at fs.
+
+The cause is WE. The weak MPW (1.2/0.5 um) raises it through 25 fF of wiring and fifteen N1 gates. Mates at 1 hold QB and X at ground, so their N1 channels are full (about 38 fF from their size), while mates at 0 let X follow WE, so their gates take less charge. The hammer bench's missed read of 0 at ss has the same cause. It has not been fixed. The calibration could read against the slow content (fifteen ones written beside word 31 before its read), or WE could rise faster (the wider MPW that the hammer notes propose), and either must then be timed again by this bench.
 
 ## March logic not loaded
 
