@@ -23,7 +23,7 @@ XMATES1 0 we mates_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=22.5 nf=1 ad=6.525 as
 XMATES3 mates_x 0 blb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=37.5 nf=1 ad=10.875 as=10.875 pd=83.7 ps=83.7
 xrdb rd 0 0 vdd vdd rdb sky130_fd_sc_hd__inv_1
 XMPS we vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMNA we vdd pulldown 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB pulldown rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

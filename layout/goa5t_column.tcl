@@ -7,7 +7,7 @@ array set size {
     N_W 1.5   N_L 0.2
     N3_W 2.5  N3_L 0.15
     MPS_W 2.0    MPS_L 0.15
-    MPW_W 1.2    MPW_L 0.5
+    MPW_W 1.8    MPW_L 0.5
     MNA_W 1.0    MNA_L 0.15
     MNB_W 1.0    MNB_L 0.15
     MCLAMP_W 4.0 MCLAMP_L 0.15

@@ -113,8 +113,8 @@ stdcell and2b_1 200 0 XWEB {-60 -20 DIN 0 -60 20 WR 0 60 0 WEB 1}
 # Drive WE
 mos p 600 -200 MPS pfet_01v8 2.0 0.15 WE WRITE1B VDD VDD \
     "Strong write pull-up, ramps WE across the column in well under 1 ns"
-mos p 600 -60 MPW pfet_01v8 1.2 0.5 WE RDB VDD VDD \
-    "Deliberately weak read pull-up. WE ramps over about 2 ns, so BLB charges at a rate P2 can feed with a small QB dip. It tracks P2 over corners. W=1.2 because the cell's N1 gate, 16 of which load WE, doubled"
+mos p 600 -60 MPW pfet_01v8 1.8 0.5 WE RDB VDD VDD \
+    "Weak read pull-up, long so that it tracks P2 over corners and BLB charges at a rate P2 can feed with a small QB dip. W=1.8 for the 25 fF of drawn WE wiring: the read of 0 at ss then ends 2.3 ns after WL, and QB stays near 86 % of the supply at ff, where a wider MPW digs the dip about 3 % deeper per 0.2 um"
 mos n 600 80 MNA nfet_01v8 1.0 0.15 WE WRITE1B PULLDOWN VSS \
     "WE pull-down, in series with MNB. Off while either pull-up is on"
 mos n 600 200 MNB nfet_01v8 1.0 0.15 PULLDOWN RDB VSS VSS \
