@@ -349,11 +349,11 @@ The heavier replica delays the wordline of every access by about 60 ps at ss (th
 
 The march at ss with column 15 extracted reads 512 of 512 bits, but the calibration takes code 4 instead of code 2 (word 31 first passes at code 3 in the sweep), needs 13 cycles instead of 7, and the access grows to 6.70 ns from the 5.25 ns of the CI run of commit 380019e (`/usr/bin/time -f '%U %S' signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, 3079 s of user and 8 s of system CPU). Column 15 holds bit 7 of word 31, and its read of 0 is slower on the extraction for the reason given below. The access row (at most 8 ns) is still met, and the stretch row moves further away. The other corners of the march have not been run with the extraction. The power bench at tt draws 280.7 uA and the held-clock bench at tt reads back 128 of 128 bits (`signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, 116 s, and the same for clockheld, 316 s), and the standby bench at tt gives 0.0077 uA, a drift of 0.37 % and a smallest split of 99.998 % (same for standby, commit dcde7b3, 79 s).
 
-The hammer bench on two extracted copies of column 15 (benches/hammer_drawn.sp, `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3) reads 32 of 32 of each value at tt, ff, sf and fs, and 32 of 32 ones but no 0 at ss. It strobes BL 3.0 ns after WL0 rises, and at ss BL falls through half the supply 3.17 ns after WL0 (a scratch copy of the bench with timing probes). WE reaches half the supply 1.03 ns after WL0, because the weak MPW now drives 25.0 fF of extracted wiring instead of the 7.6 fF estimate, on top of 15 N1 gates with a full channel. The schematic hammer, with the estimate, reads the same 0 in 2.18 ns (section on larger drivers below). The core itself strobes later at ss (code 5 in the column bench, 4.8 ns after the wordline), so the column bench reads this 0 right, but the hammer's fixed strobe is missed. A wider MPW would bring the read back inside 3 ns (1.79 ns at 1.5 um on the schematic, table below), at the cost of a deeper QB dip in every read of 0, which the disturb bench over mismatch would have to confirm. The row is left open.
+The hammer bench on two extracted copies of column 15 (benches/hammer_drawn.sp, `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3) reads 32 of 32 of each value at tt, ff, sf and fs, and 32 of 32 ones but no 0 at ss. It strobes BL 3.0 ns after WL0 rises, and at ss BL falls through half the supply 3.17 ns after WL0 (a scratch copy of the bench with timing probes). WE reaches half the supply 1.03 ns after WL0, because the weak MPW now drives 25.0 fF of extracted wiring instead of the 7.6 fF estimate, on top of 15 N1 gates with a full channel. The schematic hammer, with the estimate, reads the same 0 in 2.18 ns (section on larger drivers below). The core itself strobes later at ss (code 5 in the column bench, 4.8 ns after the wordline), so the column bench reads this 0 right, but the hammer's fixed strobe is missed. A wider MPW would bring the read back inside 3 ns (1.79 ns at 1.5 um on the schematic, table below), at the cost of a deeper QB dip in every read of 0, which the disturb bench over mismatch would have to confirm. The row was left open, and is met since MPW became 1.8/0.5 um (section on the read of 0 late at ss with the drawn wiring).
 
 ## Larger drivers slowed every read through WE
 
-With the drivers of attempt 9 (2.0/0.25 um) blbread's WL-to-BL time at ss grew from 1.87 ns to 3.04 ns, and with the kept drivers (1.5/0.2 um) the hammer bench at ss read 0 of 32 zeros right (`signoff sim signoff/goa5t.toml hammer --corner ss`, schematic). In a read, WE is raised by the column's weak pull-up MPW (then 0.6/0.5 um), and its 16 N1 gates had grown two to three times. With the kept drivers, WE reached 0.9 V 1.56 ns after the wordline instead of 0.91 ns, and BLB followed WE. The hammer's column is the worst case, because its 15 cells at 1 hold QB low, so their N1 gates see a full channel as WE rises. The kept drivers (1.5/0.2 um) alone still read 3.9 ns after WL0 there. MPW is now 1.2/0.5 um, twice as wide for an N1 gate load about twice as large, and P2 is about three times stronger than in the first cell, so the read of 0 still dips QB far less than before (read disturb, below).
+With the drivers of attempt 9 (2.0/0.25 um) blbread's WL-to-BL time at ss grew from 1.87 ns to 3.04 ns, and with the kept drivers (1.5/0.2 um) the hammer bench at ss read 0 of 32 zeros right (`signoff sim signoff/goa5t.toml hammer --corner ss`, schematic). In a read, WE is raised by the column's weak pull-up MPW (then 0.6/0.5 um), and its 16 N1 gates had grown two to three times. With the kept drivers, WE reached 0.9 V 1.56 ns after the wordline instead of 0.91 ns, and BLB followed WE. The hammer's column is the worst case, because its 15 cells at 1 hold QB low, so their N1 gates see a full channel as WE rises. The kept drivers (1.5/0.2 um) alone still read 3.9 ns after WL0 there. MPW then became 1.2/0.5 um, twice as wide for an N1 gate load about twice as large, and P2 is about three times stronger than in the first cell, so the read of 0 still dips QB far less than before (read disturb, below).
 
 Scratch runs of the hammer deck at ss, first read of 0, from WL0 to BL at half the supply (schematic, all with the column wire estimates of the larger cell):
 
@@ -362,8 +362,10 @@ Scratch runs of the hammer deck at ss, first read of 0, from WL0 to BL at half t
 | first cell, 1.0/0.15 | 0.6/0.5 | 2.67 |
 | 1.5/0.2 (kept) | 0.6/0.5 | 3.88 |
 | 1.5/0.2 (kept) | 0.9/0.5 | 2.80 |
-| 1.5/0.2 (kept) | 1.2/0.5 (kept) | 2.18 |
+| 1.5/0.2 (kept) | 1.2/0.5 | 2.18 |
 | 1.5/0.2 (kept) | 1.5/0.5 | 1.79 |
+
+With the drawn column's wiring in place of those estimates, MPW is now 1.8/0.5 um (section on the read of 0 late at ss with the drawn wiring).
 
 ## Retention bench dropped the cells that lost their state
 
@@ -402,3 +404,40 @@ The hammer and disturb benches read every cell right at all four, and the standb
 goa5t_colwire gave each schematic column 7.6 fF on BLB, WE and WEB and 0.7 fF on each wordline, estimated for a 3.5 um cell, while the extraction of the drawn column (6.865 um cell) carries 21.2 fF on BLB, 25.0 fF on WE, 25.1 fF on WEB and 0.96 to 1.0 fF on each wordline (`signoff extract`, commit 5b175f8). Columns 0 to 14 of the core now carry those extracted loads, so that every column is loaded like column 15.
 
 With them the active current at tt rises from 280.3 uA to 302.9 uA, above the 300 uA of the active row (`signoff sim signoff/goa5t.toml power --corner tt`, 2026-12-25, schematic columns with the extracted loads and column 15 extracted, 112 s of CPU). The columns draw 88.8 uA against 72.5 uA before, and the X reset 111.2 uA against 106.6 uA. The ordering rows of the timing bench still hold at ff and ss (smallest clamp margin 0.328 ns at ff, cycle end 14.0 ns at ss). The active row stays open until the current comes down. The X reset, at almost twice its budget, is the first place to look, because it charges all sixteen wordlines in every cycle.
+
+## Read of 0 late at ss with the drawn wiring
+
+With the drawn column's wiring on the schematic columns (previous section), the read of a 0 against 15 ones at ss ended after the fixed strobe of the hammer, hammer_drawn and disturb benches, which sample BL 3.0 ns after the wordline pulse starts. At ss they read 0 of 32, 0 of 32 and 3 of 128 zeros right, and the drift bench read one 0 wrong at fs (CI run on a clean clone of commit c2d8e31). WE carries 25.0 fF of wiring instead of 7.6 fF, and the weak read pull-up MPW (1.2/0.5 um) brought it to half the supply only 1.06 ns after WL0, so BL crossed half the supply 3.23 ns after WL0 in the hammer deck at ss.
+
+MPW is now 1.8/0.5 um in the column generator, the drawn column's size table and the mismatch read bench's copy (commit e1f5e7e). A wider MPW shortens the read of 0, and it also shrinks the growth of the read when the supply falls, because raising WE is the part of the read that slows most at low supply (section on where the read spends its time). The cost is a deeper QB dip in every read of 0 wherever WE is already high when the wordline opens (ff, and fs at 1.98 V), because BLB then charges from QB through N1 and N3 as fast as the cell lets it. The width of 1.8 um leaves the hammer's read at ss about 0.6 ns inside its strobe and keeps the lowest QB at ff near 86 % of the supply, 10 points above the read_disturb_mismatch row. The length stays at 0.5 um, so that MPW keeps tracking P2 and its own mismatch stays small. A shorter device of the same strength (1.2/0.35 um) gave the same read time and the same dip.
+
+The sizes were compared in scratch copies of the hammer and disturb decks cut to three and four reads, with MPW changed in the netlisted column (schematic columns with the drawn wiring, commit 350d3f8, no mismatch). The read time runs from WL0 to BL at half the supply in the last read, and the QB figure is the read cell's lowest QB as a share of the supply.
+
+| MPW (W/L um) | Hammer at ss (ns) | Disturb at ss (ns) | Lowest QB, disturb at ff (%) | Hammer at fs, 0 C, 1.98 V and 1.62 V (ns) |
+|---|---|---|---|---|
+| 1.2/0.5 (before) | 3.23 | 2.84 | 94.4 | 0.91, 2.61 |
+| 1.5/0.5 | 2.67 | 2.35 | 90.7 | 0.70, 2.17 |
+| 1.6/0.5 | 2.53 | 2.22 | 89.1 | 0.65, 2.06 |
+| 1.8/0.5 (kept) | 2.28 | 2.00 | 85.9 | 0.56, 1.87 |
+| 2.0/0.5 | 2.08 | 1.83 | 82.7 | 0.49, 1.71 |
+| 2.4/0.5 | 1.78 | 1.56 | 77.0 | 0.38, 1.47 |
+| 3.0/0.5 | 1.47 | 1.29 | 70.7 | 0.30, 1.23 |
+| 1.2/0.35 | 2.30 | 2.01 | 85.3 | 0.57, 1.81 |
+
+Six mismatch draws of the cut disturb deck at ff with MPW at 1.8/0.5 um gave a lowest QB of 85.4 to 88.1 %. The cut hammer_drawn deck at ss, on column 15 extracted at commit e1f5e7e, reads the 0 in 2.31 ns against 3.17 ns before. blbread at ss takes 1.97 ns from the wordline to BL (`signoff sim signoff/goa5t.toml blbread --corner ss`, commit e1f5e7e, schematic, 6 s of CPU), against 2.79 ns for the same run with MPW set back to 1.2/0.5 um in its netlist.
+
+The drawn column keeps its outline of 841.7 um2, because MPW grows downwards beside MPS (2.0 um), and the VDD run still crosses MPW's channel above its gate pad. At commit e1f5e7e every row of the column benches is met at every corner (`signoff sim signoff/goa5t.toml BENCH --corner CORNER`, the disturb bench with `--samples 0`, schematic columns with the drawn wiring, hammer_drawn on two extracted copies of column 15, one run at a time, CPU as user time):
+
+| Bench | ss | tt | ff | sf | fs | CPU per run (s) |
+|---|---|---|---|---|---|---|
+| hammer, 0s and 1s right of 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 99 to 114 |
+| hammer_drawn, 0s and 1s right of 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 108 to 122 |
+| disturb, reads right of 128 | 128 | 128 | 128 | 128 | 128 | 55 to 64 |
+| disturb, lowest QB (%) | 95.0 | 93.8 | 85.7 | 94.6 | 88.5 | |
+| drift, wrong reads | 0 | 0 | 0 | 0 | 0 | 156 to 177 |
+
+The drift bench's calibration read now first passes at code 2 under all four conditions at tt, ff, sf and fs. At ss it passes at code 1 at 1.98 V and at code 2 at 1.62 V, so a move from 1.98 V to 1.62 V there still spends the guard step.
+
+The wider gate of MPW loads RDB, so the clamp turns off later. order_clamp at ff is 0.315 ns against 0.328 ns in the CI run of commit c2d8e31, 15 ps above its limit (`signoff sim signoff/goa5t.toml timing --corner ff`, commit e1f5e7e, 127 s of CPU). At ss every ordering holds, with a clamp margin of 0.734 ns and the cycle ending 14.00 ns after the clock edge (same command at ss, 146 s). tt, sf and fs were not run. goa5t_ctrl holds no copy of MPW. Its clamp replica copies only the clamp's 4 um gate on RDB, and was left as it is.
+
+The active current at tt is 304.45 uA against 302.9 uA, with the columns at 89.97 uA against 88.8 uA (`signoff sim signoff/goa5t.toml power --corner tt`, commit e1f5e7e, 130 s of CPU). The charge that WE takes in a read does not depend on MPW's width, while MPW's gate on RDB, which switches in every read, grew by 0.3 um2 in each column.
