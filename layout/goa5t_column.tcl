@@ -374,7 +374,8 @@ via1at $track(W1B) $pads
 rect metal1 [expr {$track(W1B) - 0.16}] [expr {$pads - 0.13}] [expr {$track(W1B) + 0.16}] [expr {$pads + 0.13}]
 # Cross MPW's channel with the VDD run just above its gate pad, and with the
 # WE run above that. Below MPW, the VDD run would meet the gate pad of MPS
-# once MPW is wider than 0.6 um.
+# once MPW is wider than 0.6 um. Keep MPW no wider than MPS: Magic's DRC is
+# clean with MPW at 2.0 um and finds 9 errors at 2.2 um.
 set yvdd [expr {$ybot + 0.1}]
 set yweup [expr {$yvdd + 0.4}]
 tap1 $wew $yweup

@@ -426,7 +426,7 @@ The sizes were compared in scratch copies of the hammer and disturb decks cut to
 
 Six mismatch draws of the cut disturb deck at ff with MPW at 1.8/0.5 um gave a lowest QB of 85.4 to 88.1 %. The cut hammer_drawn deck at ss, on column 15 extracted at commit e1f5e7e, reads the 0 in 2.31 ns against 3.17 ns before. blbread at ss takes 1.97 ns from the wordline to BL (`signoff sim signoff/goa5t.toml blbread --corner ss`, commit e1f5e7e, schematic, 6 s of CPU), against 2.79 ns for the same run with MPW set back to 1.2/0.5 um in its netlist.
 
-The drawn column keeps its outline of 841.7 um2, because MPW grows downwards beside MPS (2.0 um), and the VDD run still crosses MPW's channel above its gate pad. At commit e1f5e7e every row of the column benches is met at every corner (`signoff sim signoff/goa5t.toml BENCH --corner CORNER`, the disturb bench with `--samples 0`, schematic columns with the drawn wiring, hammer_drawn on two extracted copies of column 15, one run at a time, CPU as user time):
+The drawn column keeps its outline of 841.7 um2, because MPW grows downwards beside MPS (2.0 um), and the VDD run still crosses MPW's channel above its gate pad. The column's configuration ends in SIGNOFF PASS with DRC and LVS clean for goa5t_column and goa5t_column15, the layout fault caught by LVS, and column_rw at 34 of 34 reads at every corner, calibrated to code 3 at tt, sf and fs and code 4 at ss and ff (`signoff run signoff/goa5t_column.toml -j 2`, commit 130342e, extracted, 1507 s of user CPU in all). Magic's DRC is also clean with MPW at 2.0 um and finds 9 errors at 2.2 um, so MPW must not grow wider than MPS in this drawing. At commit e1f5e7e every row of the column benches is met at every corner (`signoff sim signoff/goa5t.toml BENCH --corner CORNER`, the disturb bench with `--samples 0`, schematic columns with the drawn wiring, hammer_drawn on two extracted copies of column 15, one run at a time, CPU as user time):
 
 | Bench | ss | tt | ff | sf | fs | CPU per run (s) |
 |---|---|---|---|---|---|---|
