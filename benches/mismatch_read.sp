@@ -17,8 +17,8 @@ goa5t read time over mismatch against the strobe's guard step
 *
 * Read B times all 256 paths against mates at 1 (the slow content) with ALL
 * high, so that every row follows WLEN. Read A then reads row 15 alone with
-* its mates at 0, as the calibration reads word 31 after the march's writes,
-* and the strobe walk follows it. Row 15's odd paths, through goa5t_readout,
+* its mates still at 1, as the calibration reads word 31 after filling its
+* column-mates with ones, and the strobe walk follows it. Row 15's odd paths, through goa5t_readout,
 * are the eight bits of word 31. WLEN and START come through the cells of
 * goa5t_ctrl's read path, so the reads and the strobe keep the core's timing.
 
@@ -29,7 +29,7 @@ XMN1 qb we x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=1.5 nf=1 ad=0.435 as=0.435 pd
 XMN3 x wl blb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ic v(qb)={vdd}
 XMATES1 mates_qb we mates_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.2 W=22.5 nf=1 ad=6.525 as=6.525 pd=53.7 ps=53.7
-XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMPW we rdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMNA we vdd pulldown 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB pulldown rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLAMP blb rdb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -110,7 +110,7 @@ vreset reset_source 0 pwl(0 0 0.2n 0 '0.2n+e' {vdd} 0.8n {vdd} '0.8n+e' 0
 + 10.0n 0 '10.0n+e' {vdd} 10.6n {vdd} '10.6n+e' 0)
 vread rd_b_source 0 pwl(0 {vdd} 2.5n {vdd} '2.5n+e' 0 9.5n 0 '9.5n+e' {vdd} 12.5n {vdd} '12.5n+e' 0)
 vall all_source 0 pwl(0 {vdd} 11.2n {vdd} '11.2n+e' 0)
-vmates mates_source 0 pwl(0 0 9.7n 0 '9.7n+e' {vdd})
+vmates mates_source 0 0
 
 * Strobe sweep in read A: its START runs code 0, and READ then pulses START
 * once for each further code while the wordline stays up. Each window is
@@ -167,7 +167,7 @@ xdecoder vdd vdd vdd vdd all wlen wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 
 + vdd 0 goa5t_decoder
 xdelay start code2 code1 code0 enable strb vdd 0 goa5t_delayline
 
-* 256 paths, word 31 on row 15, whose mates turn to 0 before read A
+* 256 paths, word 31 on row 15
 xrow0 wl0 rdb pch_b 0 vdd read_row
 xrow1 wl1 rdb pch_b 0 vdd read_row
 xrow2 wl2 rdb pch_b 0 vdd read_row
