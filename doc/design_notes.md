@@ -436,6 +436,8 @@ The drawn column keeps its outline of 841.7 um2, because MPW grows downwards bes
 | disturb, lowest QB (%) | 95.0 | 93.8 | 85.7 | 94.6 | 88.5 | |
 | drift, wrong reads | 0 | 0 | 0 | 0 | 0 | 156 to 177 |
 
+Over 40 mismatch samples the disturb bench reads all 128 zeros right in every sample at ff and sf, and the read cell's QB stays at least 85.1 % of the supply at ff and 94.4 % at sf, against 94.2 % at ff with MPW at 1.2/0.5 um (`signoff sim signoff/goa5t.toml disturb --corner ff,sf --samples 40 -j 2`, commit 130342e, schematic, rows read_disturb_mismatch and read_disturb_mismatch_reads met, 5339 s of user and 24 s of system CPU for both corners).
+
 The drift bench's calibration read now first passes at code 2 under all four conditions at tt, ff, sf and fs. At ss it passes at code 1 at 1.98 V and at code 2 at 1.62 V, so a move from 1.98 V to 1.62 V there still spends the guard step.
 
 The wider gate of MPW loads RDB, so the clamp turns off later. order_clamp at ff is 0.315 ns against 0.328 ns in the CI run of commit c2d8e31, 15 ps above its limit (`signoff sim signoff/goa5t.toml timing --corner ff`, commit e1f5e7e, 127 s of CPU). At ss every ordering holds, with a clamp margin of 0.734 ns and the cycle ending 14.00 ns after the clock edge (same command at ss, 146 s). tt, sf and fs were not run. goa5t_ctrl holds no copy of MPW. Its clamp replica copies only the clamp's 4 um gate on RDB, and was left as it is.
