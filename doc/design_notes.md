@@ -176,7 +176,7 @@ The same runs showed that the wordline replica in goa5t_ctrl was loaded with 35 
 
 ### The mismatch read bench
 
-The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) times the whole macro in each sample. It holds 256 read paths, each one bit with its own BLB, WE and BL, and takes the eight paths of word 31 through goa5t_readout. Read B reads a 0 from all 256 paths at once against fifteen column-mates at 1, the slow content. Read A then reads row 15 alone with word 31's column-mates at 0, the content that the calibration meets after the march's writes, and the one goa5t_delayline of the deck is strobed code by code as the calibration does, until the code in use is timed. Both reads are timed from the control's wordline enable (ACCESS), which also starts the strobe. The deck's opening comment says what stands for what. The figures per sample are:
+The estimate above comes from one read path over 40 samples of an earlier cell. The mismatch read bench (benches/mismatch_read.sp, row guard_margin) times the whole macro in each sample. It holds 256 read paths, each one bit with its own BLB, WE and BL, and takes the eight paths of word 31 through goa5t_readout. Read B reads a 0 from all 256 paths at once against fifteen column-mates at 1, the slow content. Read A then reads row 15 alone with word 31's column-mates still at 1, the content that the calibration sets before its trial reads (section on the calibration content below), and the one goa5t_delayline of the deck is strobed code by code as the calibration does, until the code in use is timed. Both reads are timed from the control's wordline enable (ACCESS), which also starts the strobe. The deck's opening comment says what stands for what. The figures per sample are:
 
 | Figure | Meaning |
 |---|---|
@@ -228,7 +228,16 @@ The CI row over samples 1 to 8 was run on the present bench with `signoff sim si
 | ss | 3 in all 8 | 0.592 to 0.695 | 0.964 to 1.376 | 0.868 to 0.957 | -0.751 to -0.305 | 0.098 to 0.112 | 2.918 to 2.951 |
 | fs | 2 in 1, 3 in 7 | 0.288 to 0.311 | 0.334 to 0.433 | 0.274 to 0.294 | -0.138 to -0.023 | 0.026 to 0.031 | 1.039 to 1.055 |
 
-The worst margin at ss comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
+Those runs read word 31 in read A against mates at 0. With the calibration's fill of ones and MPW at 1.8/0.5 um (section on the calibration content below), read A reads against mates at 1, and the same command at commit f5faed2 (schematic, 992 s of CPU for the 16 samples) gives:
+
+| Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
+|---|---|---|---|---|---|---|---|
+| ss | 3 in all 8 | 0.592 to 0.697 | 0.083 to 0.422 | 0.056 to 0.063 | 0.204 to 0.577 | 0.069 to 0.080 | 1.899 to 1.931 |
+| fs | 2 in all 8 | 0.293 to 0.303 | 0.062 to 0.140 | 0.017 to 0.022 | 0.159 to 0.231 | 0.019 to 0.024 | 0.655 to 0.673 |
+
+The row is met in every sample. The content shift left is the difference between row 15 read alone and row 15 read beside the other fifteen rows.
+
+The worst margin at ss of the earlier runs comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
 
 The 40-sample record of `make mismatch-read` (row guard_margin_long) was made with the ideal switches at commit c67c26a and has not been rerun on the present bench. It gave a guard margin of -0.623 to -0.321 ns at ss and -0.118 to -0.058 ns at fs, with a content shift of 0.894 to 1.003 ns at ss against a guard step of 0.563 to 0.751 ns, and took 2991 s of CPU for 80 samples (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs, schematic). At 64 s a sample a rerun would take about 85 minutes of CPU.
 
