@@ -58,6 +58,16 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.xcol15.xc{$row}_q xcore.xcol15.xc{$row}_qb
 end
 echo "standby: checkerboard set, three idle edges, then the clock stops for $&settle s"
+
+* Switch to SPARSE at 1.98 V and 70 C (ff). There KLU fails the operating
+* point in plain Newton and dynamic gmin stepping and spends 15 minutes in
+* true gmin stepping, while SPARSE solves it directly to the same figures.
+if vdd_level > 1.9
+  if $temp > 50
+    echo "standby: SPARSE for the operating point at $&vdd_level V and $temp C"
+    option sparse
+  end
+end
 run
 rusage totcputime
 
