@@ -140,8 +140,11 @@ xdinand din vdd 0 0 vdd vdd da sky130_fd_sc_hd__and2b_1
 cbl bl 0 2f
 xmux vdd bl vdd 0 0 vdd vdd mux_out sky130_fd_sc_hd__mux2_1
 
-.tran 20p 1365n
-.options klu bypass=1
+* Steps of at most 100 ps with trtol 1. Without a maximum step ngspice
+* takes TSTEP (20 ps), which read every code at ss exactly as these do at
+* four times the CPU time.
+.tran 20p 1365n 0 100p
+.options klu bypass=1 trtol=1
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xstrobe0.strobe) v(xstrobe1.strobe)
 + v(xstrobe2.strobe) v(xstrobe3.strobe) v(xstrobe4.strobe) v(xstrobe5.strobe) v(xstrobe6.strobe) v(xstrobe7.strobe)
 
