@@ -285,6 +285,32 @@ Every whole-core bench was run at tt with its own step control and again with st
 
 The march is in the section before.
 
+The shorter benches were then cut where their CPU went to something that no row reads. Each change was compared with a run of the same deck at the corner where the bench is tightest, against a reference whose steps are no longer than 50 ps or whose step control is the bench's own (runs of 2026-12-25 and 2026-12-26, column 15 extracted and the other columns with its wiring; user CPU from /usr/bin/time, with nine to twelve simulations sharing the eight cores, so times scatter by 20 % or more):
+
+| Bench, corner, commit | Change | Reference | Figures, reference and changed | CPU, reference and changed |
+|---|---|---|---|---|
+| standby, ff, e3211f2 | SPARSE for the operating point at 1.98 V and 70 C | the same deck with KLU (350d3f8) | 0.92475 and 0.92437 uA (0.04 % apart), change 0.00003 and 0.00009 % (limit 1 %), smallest split 98.678 % in both | 940 s and 53 s |
+| column, ss, 86d1556 | steps of at most 100 ps, trtol 1 | the default maximum step, 20 ps (350d3f8) | 34 of 34 reads, first passing code 4, calibrated code 5 in both, and every flop sample and strobe peak of the 34 reads on the same side of half the supply at all 8 codes (peaks within 3 mV) | 430 s and 97 s |
+| hammer, ss and fs, 51b28c1 | steps of at most 100 ps, trtol 1, KLU, bypass | the default maximum step, 20 ps, and SPARSE | BL at each of the 64 samples on the same side of half the supply, within 12 mV at ss and 6 mV at fs, reads 0 and 32 at ss and 32 and 32 at fs in both | ss 129 s and 35 s, fs 144 s and 50 s |
+| hammer_drawn, ss and fs, 51b28c1 | the same | the same | BL at each of the 64 samples on the same side of half the supply, within 7 mV at ss and 2 mV at fs, reads 0 and 32 at ss and 32 and 32 at fs in both | ss 161 s and 40 s, fs 172 s and 38 s |
+
+The standby bench with KLU did not find its operating point at ff by plain Newton, spent about 10 minutes of CPU in dynamic gmin stepping before that failed, and found it by true gmin stepping after 15 minutes in all. A copy of the deck cut to 1 ns found it with SPARSE by plain Newton in 85 iterations. SPARSE for the whole deck was tried first. It took 47 to 155 s at the other corners, where KLU is faster, and at ss its operating point came from dynamic gmin stepping and moved the change of the standby current from 0.284 % to 0.078 %, which is more than 2 % of the 1 % limit. So the deck switches to SPARSE only at 1.98 V and 70 C (`option sparse` before `run`), and every other corner runs exactly as before. With the switch, `signoff sim signoff/goa5t.toml standby --corner tt,ss,ff,sf,fs -j 2` (commit e3211f2) gave the same figures at tt, ss, sf and fs as the unchanged deck and took 321 s of CPU for the five corners, against 1204 s before (940 s at ff, 264 s for the other four).
+
+Without a maximum step ngspice takes the smaller of TSTEP and a fiftieth of the run, so the column bench ran at 20 ps throughout. At 100 ps with trtol 1, the setting of the drift bench, `signoff sim signoff/goa5t_column.toml column --corner tt,ss,ff,sf,fs -j 2` (commit 86d1556) read 34 of 34 at every corner and took 709 s of CPU for the five, against about 5.5 minutes a corner (1650 s) in the CI run of commit c2d8e31. The same deck at 100 ps with the default trtol of 7 took 78 s at ss and also read every code alike (strobe peaks within 10 mV), but it is not used, because that trtol let the held-clock bench take runt strobes.
+
+Both hammer benches had no maximum step either, so they too ran at 20 ps. With steps of at most 100 ps, trtol 1, KLU and bypass, `signoff sim signoff/goa5t.toml hammer --corner tt,ss,ff,sf,fs -j 1` and the same for hammer_drawn (commit 51b28c1) read as before: 32 ones at every corner, 32 zeros at tt, ff, sf and fs, and no zero at ss, where BL still sits at 1.42 to 1.67 V when it is sampled. The five corners took 228 s of CPU for hammer and 222 s for hammer_drawn, against 1.4 to 2.0 minutes a corner each in the CI run of commit c2d8e31.
+
+The CPU time of each changed bench, one ngspice thread, is given below. Before is the CI run of commit c2d8e31 (sampled every 20 s), except where a run of this work is named. After is from the `signoff sim` runs above, sampled every 5 s.
+
+| Bench | Before (s), tt, ss, ff, sf, fs | After (s), tt, ss, ff, sf, fs |
+|---|---|---|
+| standby | 96, 42, 940 (`signoff sim`, commit 350d3f8), 90, 84 | 76, 36, 53, 79, 75 |
+| column | about 330 each, 430 at ss (`signoff sim`, commit 350d3f8) | 128, 134, 163, 131, 138 |
+| hammer | 84 to 120, 118 at fs (`signoff sim`, commit 350d3f8) | 42, 48, 37, 37, 55 |
+| hammer_drawn | 84 to 120, 191 at fs (`signoff sim`, commit 350d3f8) | 39, 42, 36, 36, 50 |
+
+The held-clock bench was not changed. At ss (`signoff sim signoff/goa5t.toml clockheld --corner ss`, commit 350d3f8) it took 564 s of CPU. ngspice's own accounting of scratch copies of that deck shows where. Up to 90 ns (the two idle edges and the read of word 1) it takes 663 time points and 3306 Newton iterations, 167 of the points rejected. The next 2 us of the held phase add only 285 time points but 13,000 iterations, about 45 a point, so at that rate the 10 us of held clock cost more than the 19 active cycles together. Neither a smaller maximum step (2 ns: 974 points at about 9 iterations each, 11,949 iterations for the whole cut against 16,301, but 107 s of CPU against 87 s), nor turning bypass off (372 s for the same cut), nor Gear (142 s) brought the iterations down, and raising itl4 to 40 left their count exactly as it was. Which nodes converge so slowly while the clock is held has not been found.
+
 ## Worst-of picks fed by a failed measure
 
 The idle-row picks of the disturb bench, the low-node picks of the hammer bench and the held-read pick of the held-clock bench each folded a fresh `meas` or `let` result into a running maximum or minimum. In ngspice a failed `meas` or `let` leaves the vector with its old value, so a missing node or a time outside the run would have repeated the previous cell's figure and still printed a plausible worst. signoff voids such a run when the failed name is used again, but the project's own checks did not. The picks now go through one control script, benches/worst.ctl, which drops its input and its result before each fold, so a missing value leaves the worst undefined and its figure unprinted. The decks drop their measured values after each fold for the same reason. The march access measurement (benches/march_access.ctl) and the delay steps (benches/delay_steps.inc) moved into their own files, so the tests in tests/cases/ run the very same lines. Note that ngspice's `a > b ? a : b` does not give the larger value, and that `c` and `e` are predefined constants, so neither is used in the picks.
