@@ -80,8 +80,8 @@ vall sall 0 pulse(0 {vdd} 9n 0.1n 0.1n 1.9n 20n)
 + v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0 v(xcolone.xc14.q)=0 v(xcolone.xc14.qb)={vdd}
 + v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0 v(xcolone.xc15.q)=0 v(xcolone.xc15.qb)={vdd}
 * Steps of at most 100 ps with trtol 1, KLU and bypass. Without a maximum
-* step ngspice takes TSTEP (20 ps), which sampled BL at every read within
-* a few millivolts of these settings at fs.
+* step ngspice takes TSTEP (20 ps), which sampled BL at every read of ss
+* and fs within 12 mV of these settings, on the same side of half the supply.
 .tran 20p 640n 0 100p
 .options klu bypass=1 trtol=1
 .save v(bl) v(blone) v(xcol.xc0.q) v(xcolone.xc0.qb) v(xcol.xc1.qb) v(xcolone.xc1.q) v(xcol.xc2.qb) v(xcolone.xc2.q) v(xcol.xc3.qb) v(xcolone.xc3.q) v(xcol.xc4.qb) v(xcolone.xc4.q) v(xcol.xc5.qb) v(xcolone.xc5.q) v(xcol.xc6.qb) v(xcolone.xc6.q) v(xcol.xc7.qb) v(xcolone.xc7.q) v(xcol.xc8.qb) v(xcolone.xc8.q) v(xcol.xc9.qb) v(xcolone.xc9.q) v(xcol.xc10.qb) v(xcolone.xc10.q) v(xcol.xc11.qb) v(xcolone.xc11.q) v(xcol.xc12.qb) v(xcolone.xc12.q) v(xcol.xc13.qb) v(xcolone.xc13.q) v(xcol.xc14.qb) v(xcolone.xc14.q) v(xcol.xc15.qb) v(xcolone.xc15.q)
