@@ -245,7 +245,10 @@ The 40-sample record of `make mismatch-read` (row guard_margin_long) was made wi
 
 The calibration reads word 31 after the march has written 0 to every cell, so each of its bits reads against fifteen column-mates at 0, while a bit that holds 0 among fifteen ones reads later. In the mismatch read bench without mismatch, word 31 reads 0.850 ns later against mates at 1 than against mates at 0 at ss, and 0.264 ns later at fs, against guard steps of 0.646 and 0.307 ns (`signoff sim -j 2 signoff/goa5t.toml mismatch_read --corner ss,fs --samples 0`, commit 906d926, schematic). Scratch copies of the full structure of commit 350d3f8, with every mate at 1 and then at 0, gave 0.946 ns at ss, so the shift does not come from the capacitors that stand for the off devices. The guard margin is then negative even without mismatch: -0.244 ns at ss and -0.011 ns at fs.
 
-The cause is WE. The weak MPW (1.2/0.5 um) raises it through 25 fF of wiring and fifteen N1 gates. Mates at 1 hold QB and X at ground, so their N1 channels are full (about 38 fF from their size), while mates at 0 let X follow WE, so their gates take less charge. The hammer bench's missed read of 0 at ss has the same cause. It has not been fixed. The calibration could read against the slow content (fifteen ones written beside word 31 before its read), or WE could rise faster (the wider MPW that the hammer notes propose), and either must then be timed again by this bench.
+The cause is WE. The weak MPW (1.2/0.5 um) raises it through 25 fF of wiring and fifteen N1 gates. Mates at 1 hold QB and X at ground, so their N1 channels are full (about 38 fF from their size), while mates at 0 let X follow WE, so their gates take less charge. The hammer bench's missed read of 0 at ss had the same cause.
+
+Both remedies are now built. MPW is 1.8/0.5 um (section on the read of 0 late at ss), and goa5t_cal first writes ones to the fifteen words that share word 31's columns (words 1, 3, ..., 29), because the array's content at start-up is unknown and ones make the read of 0 slowest. The calibration then takes 15 more cycles, and the march rewrites those words with zeros before its sweep of every word. The logic bench holds the fill with a case (tests/cases/content.case) whose core stand-in needs one code more for a word whose column-mates all hold ones: it calibrates to code 4 with the fill and to code 3 without it. With both remedies the mismatch read bench meets guard_margin in every sample (section on the mismatch read bench),.
+
 
 ## March logic not loaded
 
