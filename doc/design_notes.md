@@ -239,7 +239,14 @@ The row is met in every sample. The content shift left is the difference between
 
 The worst margin at ss of the earlier runs comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
 
-The 40-sample record of `make mismatch-read` (row guard_margin_long) was made with the ideal switches at commit c67c26a and has not been rerun on the present bench. It gave a guard margin of -0.623 to -0.321 ns at ss and -0.118 to -0.058 ns at fs, with a content shift of 0.894 to 1.003 ns at ss against a guard step of 0.563 to 0.751 ns, and took 2991 s of CPU for 80 samples (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs, schematic). At 64 s a sample a rerun would take about 85 minutes of CPU.
+The 40-sample record (row guard_margin_long) was rerun with the calibration's fill and MPW at 1.8/0.5 um at commit 07bebaf (`signoff sim -j 3 benches/mismatch_read.toml mismatch_read --corner ss,fs --samples 40`, the same bench and samples as `make mismatch-read`, schematic, 2026-12-26). Every one of the 80 samples meets the row. It took 5319 s of CPU (user and system), 66 s a sample, beside CI's first minutes and two marches on the eight cores.
+
+| Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
+|---|---|---|---|---|---|---|---|
+| ss | 3 in all 40 | 0.554 to 0.730 | 0.064 to 0.422 | 0.053 to 0.064 | 0.204 to 0.605 | 0.069 to 0.085 | 1.897 to 1.964 |
+| fs | 2 in all 40 | 0.281 to 0.325 | 0.059 to 0.140 | 0.017 to 0.023 | 0.159 to 0.239 | 0.019 to 0.025 | 0.652 to 0.682 |
+
+The earlier record, with the ideal switches and word 31 read against mates at 0 at commit c67c26a, gave a guard margin of -0.623 to -0.321 ns at ss and -0.118 to -0.058 ns at fs, with a content shift of 0.894 to 1.003 ns at ss against a guard step of 0.563 to 0.751 ns, and took 2991 s of CPU for 80 samples (`signoff sim -j 2 benches/mismatch_read.toml mismatch_read --corner ss --samples 40`, then fs, schematic). At 64 s a sample a rerun would take about 85 minutes of CPU.
 
 ## Calibration content hides the slow read
 
