@@ -8,9 +8,10 @@ goa5t march with start-up calibration
 
 * Maximum time step (50 ps for the convergence check), clock period and
 * run length. ngspice lowers trtol to 1 for a deck with XSPICE devices, and
-* xtrtol raises it to 2, which took a quarter less CPU and kept every read
-* and the calibrated code of the 50 ps reference at tt and ss (design notes).
-.param maxstep=100p period=20n cycles=825 xtrtol=2
+* xtrtol can raise it again (0 keeps 1). trtol 2 took a quarter less CPU at
+* tt and ss with the same reads, but at ss with the calibration's fill it
+* stopped on a time step too small at a clock edge, so the march keeps 1.
+.param maxstep=100p period=20n cycles=825 xtrtol=0
 .csparam maxstep={maxstep}
 .csparam period={period}
 .csparam tstop={cycles*period}
