@@ -341,19 +341,21 @@ In the CI run on a clean clone of commit c2d8e31 (2026-12-25), with steps of at 
 
 The pattern was then shortened again, and the step control loosened (benches/goa5t_march.sv and benches/march.sp, schematic, column 15 extracted):
 - The sweep of every word at word 31's first passing code now comes straight after the calibration and the word 31 sweep, and reads the zeros that the bench's `.ic` set, so at that code only word 31 was rewritten. Later codes of that sweep still rewrite every word, and the checkerboard and its inverse follow. This saved 31 write cycles, about 14 % of the march. Since the calibration fills the words of half 1 with ones (section on the content of the calibration read), the sweep rewrites those sixteen words at its first code. The logic bench's core stand-in now starts at 0 like the bench, with a stuck bit already in place.
-- ngspice lowers trtol to 1 for a deck with XSPICE devices, and the march now raises it to 2 with `xtrtol`.
+- ngspice lowers trtol to 1 for a deck with XSPICE devices, and `xtrtol` can raise it to 2.
 
 Each run below is one whole march of commit 0c32ded (`signoff sim signoff/goa5t.toml march --corner C` with `--at xtrtol=2` or `--at maxstep=50p`, 2026-12-25). The five ran side by side with four to six other simulations on the eight cores, so the CPU times (user time from /usr/bin/time around each `signoff sim`) compare with each other, and are likely a few per cent above those of a quieter machine.
 
 | Corner, step control | CPU (s) | Bits | Calibrated code | t_access_ns |
 |---|---|---|---|---|
-| tt, trtol 1, steps up to 100 ps | 3396 | 512 | 3 | 3.480, 3.501 |
-| tt, trtol 2, steps up to 100 ps (kept) | 2500 | 512 | 3 | 3.504, 3.532 |
+| tt, trtol 1, steps up to 100 ps (kept) | 3396 | 512 | 3 | 3.480, 3.501 |
+| tt, trtol 2, steps up to 100 ps | 2500 | 512 | 3 | 3.504, 3.532 |
 | tt, trtol 1, steps up to 50 ps (reference) | 3862 | 512 | 3 | 3.482, 3.508 |
-| ss, trtol 2, steps up to 100 ps (kept) | 2590 | 512 | 4 | 6.681, 6.747 |
+| ss, trtol 2, steps up to 100 ps | 2590 | 512 | 4 | 6.681, 6.747 |
 | ss, trtol 1, steps up to 50 ps (reference) | 3609 | 512 | 4 | 6.669, 6.704 |
 
-Against the references, the kept setting changes no read, no calibrated code and no calibration length, moves t_access_ns by at most 0.7 % at tt and 0.6 % at ss, and the smallest strobe peak by 0.2 % of the supply. It takes 26 % less CPU than trtol 1 at tt, and the march now fits the 45 minutes at tt (41.7 minutes) on this record. `make march-step` repeats these runs.
+Against the references, trtol 2 changes no read, no calibrated code and no calibration length, moves t_access_ns by at most 0.7 % at tt and 0.6 % at ss, and the smallest strobe peak by 0.2 % of the supply, and it takes 26 % less CPU than trtol 1 at tt (41.7 minutes). `make march-step` repeats these runs.
+
+It was not kept. With the calibration's fill and MPW at 1.8/0.5 um, the first CI run with trtol 2 (a clean clone of commit 07bebaf, 2026-12-26) stopped the march at ss with "Timestep too small" at 625 ns, the clock edge of cycle 31 where the word 31 sweep starts, and cuts of the same march to 40 cycles (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40`, commit 07bebaf) stopped at the same point again. The same cuts with trtol 3, with trtol 2 and steps of up to 50 ps or 200 ps, and with trtol 1 ran through it. The CI run was stopped, and the march keeps trtol 1 with steps of up to 100 ps, the setting that every earlier CI run has taken through all five corners. Why the step collapses at that edge with trtol 2 has not been found.
 
 ## Step control of the whole-core benches
 
