@@ -355,7 +355,7 @@ Each run below is one whole march of commit 0c32ded (`signoff sim signoff/goa5t.
 
 Against the references, trtol 2 changes no read, no calibrated code and no calibration length, moves t_access_ns by at most 0.7 % at tt and 0.6 % at ss, and the smallest strobe peak by 0.2 % of the supply, and it takes 26 % less CPU than trtol 1 at tt (41.7 minutes). `make march-step` repeats these runs.
 
-It was not kept. With the calibration's fill and MPW at 1.8/0.5 um, the first CI run with trtol 2 (a clean clone of commit 07bebaf, 2026-12-26) stopped the march at ss with "Timestep too small" at 625 ns, the clock edge of cycle 31 where the word 31 sweep starts, and cuts of the same march to 40 cycles (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40`, commit 07bebaf) stopped at the same point again. The same cuts with trtol 3, with trtol 2 and steps of up to 50 ps or 200 ps, and with trtol 1 ran through it. The CI run was stopped, and the march keeps trtol 1 with steps of up to 100 ps, the setting that every earlier CI run has taken through all five corners. Why the step collapses at that edge with trtol 2 has not been found.
+It was not kept. With the calibration's fill and MPW at 1.8/0.5 um, the first CI run with trtol 2 (a clean clone of commit 07bebaf, 2026-12-26) stopped the march at ss with "Timestep too small" at 625 ns, the clock edge of cycle 31 where the word 31 sweep starts, and cuts of the same march to 40 cycles (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40`, commit 397fbd6, which differs from 07bebaf only in the design notes and the pending list) stopped at the same point again. The same cuts with trtol 3, with trtol 2 and steps of up to 50 ps or 200 ps, and with trtol 1 ran through it. The CI run was stopped, and the march keeps trtol 1 with steps of up to 100 ps, the setting that every earlier CI run has taken through all five corners. Why the step collapses at that edge with trtol 2 has not been found.
 
 ## Step control of the whole-core benches
 
