@@ -228,7 +228,7 @@ The CI row over samples 1 to 8 was run on the present bench with `signoff sim si
 | ss | 3 in all 8 | 0.592 to 0.695 | 0.964 to 1.376 | 0.868 to 0.957 | -0.751 to -0.305 | 0.098 to 0.112 | 2.918 to 2.951 |
 | fs | 2 in 1, 3 in 7 | 0.288 to 0.311 | 0.334 to 0.433 | 0.274 to 0.294 | -0.138 to -0.023 | 0.026 to 0.031 | 1.039 to 1.055 |
 
-Those runs read word 31 in read A against mates at 0. With the calibration's fill of ones and MPW at 1.8/0.5 um (section on the calibration content below), read A reads against mates at 1, and the same command at commit f5faed2 (schematic, 992 s of CPU for the 16 samples) gives:
+Those runs read word 31 in read A against mates at 0. With the calibration's fill of ones and MPW at 1.8/0.5 um (section on the calibration content below), read A reads against mates at 1, and the same command at commit 74aaf90 (schematic, 992 s of CPU for the 16 samples) gives:
 
 | Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
 |---|---|---|---|---|---|---|---|
@@ -239,7 +239,7 @@ The row is met in every sample. The content shift left is the difference between
 
 The worst margin at ss of the earlier runs comes from sample 5, where one path (row 4, path 8) reads in 3.46 ns from its wordline against 3.25 ns for the next slowest of the 256. The samples draw other values than those of commit c67c26a, because the kit devices added to every path take their own draws. Why that one path is so much slower has not been looked into.
 
-The 40-sample record (row guard_margin_long) was rerun with the calibration's fill and MPW at 1.8/0.5 um at commit 07bebaf (`signoff sim -j 3 benches/mismatch_read.toml mismatch_read --corner ss,fs --samples 40`, the same bench and samples as `make mismatch-read`, schematic, 2026-12-26). Every one of the 80 samples meets the row. It took 5319 s of CPU (user and system), 66 s a sample, beside CI's first minutes and two marches on the eight cores.
+The 40-sample record (row guard_margin_long) was rerun with the calibration's fill and MPW at 1.8/0.5 um at commit 74aaf90 (`signoff sim -j 3 benches/mismatch_read.toml mismatch_read --corner ss,fs --samples 40`, the same bench and samples as `make mismatch-read`, schematic, 2026-12-26). Every one of the 80 samples meets the row. It took 5319 s of CPU (user and system), 66 s a sample, beside CI's first minutes and two marches on the eight cores.
 
 | Corner | First code | Guard step (ns) | Read spread (ns) | Content shift (ns) | Guard margin (ns) | Sigma of the macro's reads (ns) | Mean WL to BL (ns) |
 |---|---|---|---|---|---|---|---|
