@@ -41,53 +41,51 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures below come from the CI run on a clean clone of commit c2d8e31 (2026-12-25). Column 15 of the core is simulated from its drawn and extracted layout, and every other block from its schematic (xschem blocks, hand-written goa5t_core), with the other fifteen columns loaded by the drawn column's extracted wiring. No figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
+All figures below come from the CI run on a clean clone of commit 42e3a7d (2026-12-26). Column 15 of the core is simulated from its drawn and extracted layout, and every other block from its schematic (xschem blocks, hand-written goa5t_core), with the other fifteen columns loaded by the drawn column's extracted wiring. No figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | rw_typical | 512 bits at tt | 512, met | march |
 | rw_corners | 512 bits | 512 at every corner, met | march |
-| access | at most 8 ns | 6.70 ns at ss, met | march |
-| access_stretch | at most 5 ns (stretch) | 6.70 ns at ss, missed (pending) | march |
-| cal_cycles | at most 64 | 13 at ss, met | march |
+| access | at most 8 ns | 6.71 ns at ss, met | march |
+| access_stretch | at most 5 ns (stretch) | 6.71 ns at ss, missed (pending) | march |
+| cal_cycles | at most 64 | 28 at ss, met | march |
 | cal_excess | 0 to 2 steps | 0 to 1, met | march |
 | hold_low | at most 10 % | 6.43 % at ss, 0 C, met | retention, 40 samples |
 | hold_high | at least 90 % | 100 %, met | retention, 40 samples |
 | self_refresh | at least 1 | 1.65 at fs, 70 C, met | leakage |
 | standby | at most 3 uA | 0.925 uA at ff, met | standby |
-| active | at most 300 uA | 302.9 uA at tt, missed (pending) | power |
+| active | at most 300 uA | 304.45 uA at tt, missed (pending) | power |
 | model_agree | at most 15 % | not built (pending) | |
 | logic_bench, logic_reset | 0 failures | 0, met | logic (Icarus) |
 | flow_setup, flow_hold, flow_violations | | not built (pending) | |
 | strobe_peak (own) | at least 90 % | 101.1 % at ff, met | march |
-| read_disturb (own) | 128 reads | 3 at ss, missed (pending), 128 elsewhere | disturb |
-| read_disturb_mismatch (own) | at least 75 % | 94.2 % at ff, met | disturb, 40 samples at ff and sf |
-| read_pump, idle_pump (own) | within 5 mV | -1.99 mV at fs, met | disturb |
-| idle_low (own) | -30 % to 10 % | -3.1 % at ss, met | disturb |
-| hammer_read0 (own) | 32 reads | 0 at ss, missed (pending), 32 elsewhere | hammer |
-| hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
-| hammer_drawn_read0 (own) | 32 reads | 0 at ss, missed (pending), 32 elsewhere | hammer_drawn, extracted column 15 |
-| hammer_drawn_read1 (own) | 32 reads | 32 at every corner, met | hammer_drawn, extracted column 15 |
-| clock_held_read1 (own) | at least 90 % | 100 % at every corner, met | clockheld |
+| read_disturb (own) | 128 reads | 128 at every corner, met | disturb |
+| read_disturb_mismatch (own) | at least 75 % | 85.0 % at ff, met | disturb, 40 samples at ff and sf |
+| read_pump, idle_pump (own) | within 5 mV | -2.44 mV at ss, met | disturb |
+| idle_low (own) | -30 % to 10 % | -4.5 % at ss, met | disturb |
+| hammer_read0, hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
+| hammer_drawn_read0, hammer_drawn_read1 (own) | 32 reads | 32 at every corner, met | hammer_drawn, extracted column 15 |
+| clock_held_read1 (own) | at least 90 % | 99.9999 % at sf, met | clockheld |
 | clock_held_readback (own) | 128 bits | 128 at every corner, met | clockheld |
 | access_leak_ratio (own) | 5 to 10 | 5.9 to 190, missed (pending) | leakage |
 | retention_lost (own) | 0 cells | 0, met | retention, 40 samples |
 | hold_low_crossed (own) | at most 10 % | 14.8 % at ss, 1.98 V, 0 C, missed (pending) | retention, 40 samples at both supplies |
-| order_clamp (own) | at least 0.3 ns | 0.328 ns at ff, met | timing |
+| order_clamp (own) | at least 0.3 ns | 0.315 ns at ff, met | timing |
 | order_wordline (own) | at least 0.3 ns | 0.415 ns at ff, met | timing |
 | order_reset (own) | at least 0.3 ns | 0.629 ns at ff, met | timing |
 | order_next (own) | at least 0.3 ns | 7.69 ns at ss, met | timing |
 | cycle_end (own) | at most 19.7 ns | 14.00 ns at ss, met | timing |
 | core_read1 (own) | at least 90 % | 100 %, met | timing |
 | strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
-| drift_errors (own) | 0 reads | 1 at fs, missed (pending), 0 elsewhere | drift |
-| standby_settled (own) | at most 1 % | 0.28 % at ss, met | standby |
+| drift_errors (own) | 0 reads | 0 at every corner, met | drift |
+| standby_settled (own) | at most 1 % | 0.19 % at ss, met | standby |
 | standby_split (own) | at least 80 % | 98.3 % at fs, met | standby |
-| guard_margin (own) | at least 0 ns | -0.751 ns at ss, missed (pending), -0.138 ns at fs | mismatch_read, 8 samples at ss and fs (`signoff sim`, commit 906d926, schematic, not yet in a CI run) |
+| guard_margin (own) | at least 0 ns | 0.159 ns at fs, met | mismatch_read, 8 samples at ss and fs (40 samples outside CI, `make mismatch-read`: 0.159 ns at fs, met) |
 
-goa5t ended in SIGNOFF FAIL in that run, on drift_errors at fs alone, which was then listed. Every other miss was on the pending list. goa5t_column ended in SIGNOFF PASS.
+goa5t ended in SIGNOFF OPEN in that run: every row that failed is on the pending list. goa5t_column ended in SIGNOFF PASS.
 
-CPU time, one ngspice thread with KLU, sampled every 20 s in that CI run, for the whole-core benches at tt and ss: the march 66 and 66 minutes (64 to 69 at the other corners, against a target of 45 at tt, pending march-cpu), the held-clock bench 5.7 and 8.9 minutes, standby 94 s and 40 s (15.6 minutes at ff, whose operating point needed true gmin stepping), power 131 s at tt, timing 149 s and 151 s, and the drift bench 158 s and 171 s. The whole CI run took 4393 s of wall time and 561 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run), against the 60 minutes of wall time asked.
+CPU time, one ngspice thread with KLU, sampled every 20 s in that CI run: the march 65.8 minutes at tt and 62.9 at ss (62.3 to 69.0 at the other corners, against a target of 45 at tt, pending march-cpu), the held-clock bench 7.4 and 9.0 minutes (10.2 at ff), standby 1.8 and 1.4 minutes, timing 18.4 minutes at tt (its operating point needed source stepping) and 2.4 at ss, power 2.3 minutes at tt, the drift bench 2.9 and 2.8 minutes, and the mismatch read bench 10.9 minutes for its 16 samples. The whole CI run took 4264 s of wall time and 520 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run), against the 60 minutes of wall time asked.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
@@ -100,13 +98,13 @@ Column 15 of the core, the critical column at the far end of the wordlines, is t
 | Item | Result | Source |
 |---|---|---|
 | Column | 841.7 um2 | `signoff run signoff/goa5t_column.toml --only drawn`, commit 5b175f8 |
-| DRC, LVS, extraction | clean, matched, for goa5t_column and goa5t_column15 | same command, commit dcde7b3 |
-| column_rw (at least 34 reads) | 34 at every corner | CI run on a clean clone of commit c2d8e31, extracted |
-| Layout fault (a missing contact on P1's gate) | caught by LVS | CI run on a clean clone of commit c2d8e31 |
-| hammer_drawn_read0, hammer_drawn_read1 (own, 32 reads) | 32 of each at tt, ff, sf and fs, at ss 32 ones and no 0, missed (pending) | `signoff sim signoff/goa5t.toml hammer_drawn --corner CORNER`, commit dcde7b3, column 15 extracted |
-| order_clamp, order_wordline, order_reset, order_next, cycle_end, core_read1 (own) | met at every corner, smallest clamp margin 0.324 ns at ff, cycle end 13.98 ns at ss | `signoff sim signoff/goa5t.toml timing --corner CORNER`, commit 884d50e, column 15 extracted |
-| active | 280.7 uA at tt, before the other columns carried the drawn wiring | `signoff sim signoff/goa5t.toml power --corner tt`, commit e11405e, column 15 extracted |
-| rw_corners, access at ss | 512 bits, access 6.70 ns (calibrated code 4), met, access_stretch missed | `signoff sim signoff/goa5t.toml march --corner ss`, commit 1560941, column 15 extracted, 51 minutes of CPU |
+| DRC, LVS, extraction | clean, matched, for goa5t_column and goa5t_column15 | CI run on a clean clone of commit 42e3a7d |
+| column_rw (at least 34 reads) | 34 at every corner | CI run on a clean clone of commit 42e3a7d, extracted |
+| Layout fault (a missing contact on P1's gate) | caught by LVS | CI run on a clean clone of commit 42e3a7d |
+| hammer_drawn_read0, hammer_drawn_read1 (own, 32 reads) | 32 of each at every corner | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
+| order_clamp, order_wordline, order_reset, order_next, cycle_end, core_read1 (own) | met at every corner, smallest clamp margin 0.315 ns at ff, cycle end 14.00 ns at ss | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
+| active | 304.45 uA at tt, with the other columns carrying the drawn wiring, missed (pending) | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
+| rw_corners, access at ss | 512 bits at every corner, access 6.71 ns at ss (calibrated code 4), met, access_stretch missed | CI run on a clean clone of commit 42e3a7d, column 15 extracted, 62.9 minutes of CPU at ss |
 
 ## Getting started
 
