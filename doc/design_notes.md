@@ -395,6 +395,10 @@ The CPU time of each changed bench, one ngspice thread, is given below. Before i
 
 The held-clock bench was not changed. At ss (`signoff sim signoff/goa5t.toml clockheld --corner ss`, commit 350d3f8) it took 564 s of CPU. ngspice's own accounting of scratch copies of that deck shows where. Up to 90 ns (the two idle edges and the read of word 1) it takes 663 time points and 3306 Newton iterations, 167 of the points rejected. The next 2 us of the held phase add only 285 time points but 13,000 iterations, about 45 a point, so at that rate the 10 us of held clock cost more than the 19 active cycles together. Neither a smaller maximum step (2 ns: 974 points at about 9 iterations each, 11,949 iterations for the whole cut against 16,301, but 107 s of CPU against 87 s), nor turning bypass off (372 s for the same cut), nor Gear (142 s) brought the iterations down, and raising itl4 to 40 left their count exactly as it was. Which nodes converge so slowly while the clock is held has not been found.
 
+## Timing bench's operating point at tt
+
+In the CI run on a clean clone of commit 42e3a7d, with MPW at 1.8/0.5 um, the timing bench's operating point at tt failed plain Newton, dynamic and true gmin stepping with KLU and was found by source stepping, so the bench took 18.4 minutes of CPU at tt against 1.7 to 2.4 at the other corners, and its rows were met. With SPARSE for the whole run (a scratch copy of benches/timing.sp with `option sparse` before `run`, `signoff sim signoff/goa5t.toml timing --corner tt` and `--corner ss`, 2026-12-26, schematic) the bench took 209 s at tt and 221 s at ss, and gave the same smallest clamp margins as the CI run (0.434 ns at tt and 0.734 ns at ss). The change is not in the deck yet, because the other rows and corners were not compared.
+
 ## Worst-of picks fed by a failed measure
 
 The idle-row picks of the disturb bench, the low-node picks of the hammer bench and the held-read pick of the held-clock bench each folded a fresh `meas` or `let` result into a running maximum or minimum. In ngspice a failed `meas` or `let` leaves the vector with its old value, so a missing node or a time outside the run would have repeated the previous cell's figure and still printed a plausible worst. signoff voids such a run when the failed name is used again, but the project's own checks did not. The picks now go through one control script, benches/worst.ctl, which drops its input and its result before each fold, so a missing value leaves the worst undefined and its figure unprinted. The decks drop their measured values after each fold for the same reason. The march access measurement (benches/march_access.ctl) and the delay steps (benches/delay_steps.inc) moved into their own files, so the tests in tests/cases/ run the very same lines. Note that ngspice's `a > b ? a : b` does not give the larger value, and that `c` and `e` are predefined constants, so neither is used in the picks.
