@@ -1,8 +1,8 @@
 * Read spread
 
 * Read B times every path against column-mates at 1 from read_from to
-* read_end, and read A times word 31 against column-mates at 0 from
-* word_from, as the calibration reads it. Each read's times count from its
+* read_end, and read A times word 31 alone from word_from, with the
+* column-mates that the deck sets, as the calibration reads it. Each read's times count from its
 * own rise of access (goa5t_ctrl's wordline enable), which also starts the
 * strobe, so that the two reads compare as the strobe sees them. Every worst
 * is folded through worst.ctl, and the running sums drop and rebuild their
