@@ -4,12 +4,14 @@ goa5t strobe delay line, delay per code and off current
 vdd vdd 0 {vdd}
 vline vline 0 {vdd}
 
-* stimulus through kit buffers: one access per code, then EN low
+* Stimulus through kit buffers: one access per code, then EN low. EN rises
+* 1.1 ns before START and falls 1 ns after it, as DEN and DSTART do in the
+* core at ss, because the dummy column starts its WE ramp at EN.
 vstart start_src 0 pulse 0 {vdd} 5n 0.1n 0.1n 10n 20n 8
 vcode0 code0_src 0 pulse 0 {vdd} 20n 0.1n 0.1n 19.9n 40n 4
 vcode1 code1_src 0 pulse 0 {vdd} 40n 0.1n 0.1n 39.9n 80n 2
 vcode2 code2_src 0 pulse 0 {vdd} 80n 0.1n 0.1n 79.9n 160n 1
-ven en_src 0 pwl 0 {vdd} 165n {vdd} 165.1n 0
+ven en_src 0 pulse 0 {vdd} 3.9n 0.1n 0.1n 12n 20n 8
 xbstart start_src 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 xbcode0 code0_src 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbcode1 code1_src 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2

@@ -1,6 +1,7 @@
 goa5t strobe code calibrated at one supply and temperature, read at another
 
-* Two columns share the wordlines and one delay line per code. Cycle 0 is
+* Two columns share the wordlines and one delay line per code, each line
+* with its own DSTART and DEN gates as in the core. Cycle 0 is
 * a dummy read of row 14, because the first read after the operating point
 * runs faster than the later ones. Cycle 1 reads row 15, which in the first
 * column is the calibration read (a 0 against 15 ones), and cycle n reads
@@ -8,43 +9,54 @@ goa5t strobe code calibrated at one supply and temperature, read at another
 .param period=20n start=5n edge=0.1n
 
 * Edges after the clock, from the core's timing bench at ss with code 7, as
-* in the column bench, so every code strobes inside START at every condition
+* in the column bench, so every code strobes inside START at every
+* condition. The wordlines follow WLEN through decoder gates, so that they
+* move with the supply as the core's do.
 .param rd_on=1.37n rd_off=11.76n
-.param wl_read_on=2.61n wl_read_off=10.51n
 .param all_on=13.40n all_off=15.84n
 .param start_on=2.05n start_off=9.83n enable_on=0.93n enable_off=15.65n
 
 vsupply vdd 0 {vdd}
 
-* Wordline: two-inverter driver, its own read cycles and the X reset of every cycle
-.subckt wordline wl vdd vss cycle=0 reads=1
-vread w1 vss pulse(0 {vdd} {start + cycle*period + wl_read_on - 0.15n} {edge} {edge}
-+ {wl_read_off - wl_read_on} {16*period} {reads})
-vreset w2 w1 pulse(0 {vdd} {start + all_on - 0.15n} {edge} {edge} {all_off - all_on} {period} 17)
-rsource w2 select 500
-xselect select vss vss vdd vdd wl_b sky130_fd_sc_hd__inv_1
+* Wordline: row select for its read cycles and every X reset, then the
+* decoder's row gate and two-inverter driver
+.subckt wordline wlen_b wl vdd vss cycle=0 reads=1
+vsel s0 vss pulse(0 {vdd} {start + cycle*period + 0.5n} {edge} {edge} {period - 1n} {16*period} {reads})
+vall a0 vss pulse(0 {vdd} {start + all_on - 0.5n} {edge} {edge} {all_off - all_on + 1n} {period} 17)
+rsel s0 s1 500
+rall a0 a1 500
+xselect s1 a1 vss vss vdd vdd sel_b sky130_fd_sc_hd__nor2_1
+xrow sel_b wlen_b vss vss vss vdd vdd row sky130_fd_sc_hd__nor3_1
+xrowdrive row vss vss vdd vdd wl_b sky130_fd_sc_hd__inv_1
 xdrive wl_b vss vss vdd vdd wl sky130_fd_sc_hd__inv_2
 * N3 gates of the other 14 columns and their wire estimate
 xgates vss wl vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=0.15 nf=14 ad=10.2 as=10.2 pd=78.1 ps=78.1
 cwire wl vss 9f
 .ends
 
-xwl0 wl0 vdd 0 wordline cycle=2
-xwl1 wl1 vdd 0 wordline cycle=3
-xwl2 wl2 vdd 0 wordline cycle=4
-xwl3 wl3 vdd 0 wordline cycle=5
-xwl4 wl4 vdd 0 wordline cycle=6
-xwl5 wl5 vdd 0 wordline cycle=7
-xwl6 wl6 vdd 0 wordline cycle=8
-xwl7 wl7 vdd 0 wordline cycle=9
-xwl8 wl8 vdd 0 wordline cycle=10
-xwl9 wl9 vdd 0 wordline cycle=11
-xwl10 wl10 vdd 0 wordline cycle=12
-xwl11 wl11 vdd 0 wordline cycle=13
-xwl12 wl12 vdd 0 wordline cycle=14
-xwl13 wl13 vdd 0 wordline cycle=15
-xwl14 wl14 vdd 0 wordline cycle=0 reads=2
-xwl15 wl15 vdd 0 wordline cycle=1
+* WLEN for the access and the X reset, from the same edge as DSTART, and the
+* decoder's enable inverter
+vwlreset wa0 0 pulse(0 {vdd} {start + all_on - 0.1n} {edge} {edge} {all_off - all_on} {period} 17)
+rwlreset wa0 wa1 500
+xwlen t1 wa1 0 0 vdd vdd wlen sky130_fd_sc_hd__or2_1
+xwlenb wlen 0 0 vdd vdd wlen_b sky130_fd_sc_hd__inv_4
+
+xwl0 wlen_b wl0 vdd 0 wordline cycle=2
+xwl1 wlen_b wl1 vdd 0 wordline cycle=3
+xwl2 wlen_b wl2 vdd 0 wordline cycle=4
+xwl3 wlen_b wl3 vdd 0 wordline cycle=5
+xwl4 wlen_b wl4 vdd 0 wordline cycle=6
+xwl5 wlen_b wl5 vdd 0 wordline cycle=7
+xwl6 wlen_b wl6 vdd 0 wordline cycle=8
+xwl7 wlen_b wl7 vdd 0 wordline cycle=9
+xwl8 wlen_b wl8 vdd 0 wordline cycle=10
+xwl9 wlen_b wl9 vdd 0 wordline cycle=11
+xwl10 wlen_b wl10 vdd 0 wordline cycle=12
+xwl11 wlen_b wl11 vdd 0 wordline cycle=13
+xwl12 wlen_b wl12 vdd 0 wordline cycle=14
+xwl13 wlen_b wl13 vdd 0 wordline cycle=15
+xwl14 wlen_b wl14 vdd 0 wordline cycle=0 reads=2
+xwl15 wlen_b wl15 vdd 0 wordline cycle=1
 
 * RD and PCH_B from one read enable, WR held low
 vread r1 0 pulse(0 {vdd} {start + rd_on - 0.15n} {edge} {edge} {rd_off - rd_on} {period} 17)
@@ -67,34 +79,34 @@ xwireb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + inverse_blb inverse_we inverse_web inverse_bl 0 goa5t_colwire
 xmuxb vdd inverse_bl vdd 0 0 vdd vdd inverse_out sky130_fd_sc_hd__mux2_1
 
-* DSTART and DEN as the control block makes them (and2_1), one line per code
+* DSTART and DEN sources, gated in each line as the control block gates them
 vstart t1 0 pulse(0 {vdd} {start + start_on - 0.1n} {edge} {edge} {start_off - start_on} {period} 17)
-xstart t1 vdd 0 0 vdd vdd start_in sky130_fd_sc_hd__and2_1
 venable n1 0 pulse(0 {vdd} {start + enable_on - 0.1n} {edge} {edge} {enable_off - enable_on} {period} 17)
-xenable n1 vdd 0 0 vdd vdd enable_in sky130_fd_sc_hd__and2_1
-cstart start_in 0 5f
-cenable enable_in 0 5f
 xcodehigh 0 0 0 vdd vdd one sky130_fd_sc_hd__inv_1
 xcodelow vdd 0 0 vdd vdd zero sky130_fd_sc_hd__inv_1
 
 * Each line drives a capture flop in each column, with 31 fF standing for
 * the clock pins of the core's other six flops (1.8 fF each) and its 20 fF
 * STRB wire
-.subckt strobe start_in enable_in code2 code1 code0 data inverse ones zeros vdd vss
+.subckt strobe t1 n1 code2 code1 code0 data inverse ones zeros vdd vss
+xstart t1 vdd vss vss vdd vdd start_in sky130_fd_sc_hd__and2_1
+xenable n1 vdd vss vss vdd vdd enable_in sky130_fd_sc_hd__and2_1
+cstart start_in vss 5f
+cenable enable_in vss 5f
 xdelay start_in code2 code1 code0 enable_in strobe vdd vss goa5t_delayline
 xcapture strobe data vss vss vdd vdd ones sky130_fd_sc_hd__dfxtp_1
 xcaptureb strobe inverse vss vss vdd vdd zeros sky130_fd_sc_hd__dfxtp_1
 cload strobe vss 31f
 .ends
 
-xstrobe0 start_in enable_in zero zero zero mux_out inverse_out ones0 zeros0 vdd 0 strobe
-xstrobe1 start_in enable_in zero zero one mux_out inverse_out ones1 zeros1 vdd 0 strobe
-xstrobe2 start_in enable_in zero one zero mux_out inverse_out ones2 zeros2 vdd 0 strobe
-xstrobe3 start_in enable_in zero one one mux_out inverse_out ones3 zeros3 vdd 0 strobe
-xstrobe4 start_in enable_in one zero zero mux_out inverse_out ones4 zeros4 vdd 0 strobe
-xstrobe5 start_in enable_in one zero one mux_out inverse_out ones5 zeros5 vdd 0 strobe
-xstrobe6 start_in enable_in one one zero mux_out inverse_out ones6 zeros6 vdd 0 strobe
-xstrobe7 start_in enable_in one one one mux_out inverse_out ones7 zeros7 vdd 0 strobe
+xstrobe0 t1 n1 zero zero zero mux_out inverse_out ones0 zeros0 vdd 0 strobe
+xstrobe1 t1 n1 zero zero one mux_out inverse_out ones1 zeros1 vdd 0 strobe
+xstrobe2 t1 n1 zero one zero mux_out inverse_out ones2 zeros2 vdd 0 strobe
+xstrobe3 t1 n1 zero one one mux_out inverse_out ones3 zeros3 vdd 0 strobe
+xstrobe4 t1 n1 one zero zero mux_out inverse_out ones4 zeros4 vdd 0 strobe
+xstrobe5 t1 n1 one zero one mux_out inverse_out ones5 zeros5 vdd 0 strobe
+xstrobe6 t1 n1 one one zero mux_out inverse_out ones6 zeros6 vdd 0 strobe
+xstrobe7 t1 n1 one one one mux_out inverse_out ones7 zeros7 vdd 0 strobe
 
 * Content: row 15 holds the opposite of the other rows
 .ic v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0 v(xcolb.xc0.q)=0 v(xcolb.xc0.qb)={vdd}

@@ -114,19 +114,27 @@ vmates mates_source 0 0
 
 * Strobe sweep in read A: its START runs code 0, and READ then pulses START
 * once for each further code while the wordline stays up. Each window is
-* about 1.25 times the code's delay at ss. READ stays low through read B, so
-* that read B starts no strobe.
-vwrite write_source 0 pwl(0 {vdd} 12n {vdd} '12n+e' 0 16.0n 0 '16.0n+e' {vdd} 17.5n {vdd} '17.5n+e' 0
-+ 20.9n 0 '20.9n+e' {vdd} 22.4n {vdd} '22.4n+e' 0 26.7n 0 '26.7n+e' {vdd} 28.2n {vdd} '28.2n+e' 0
-+ 33.4n 0 '33.4n+e' {vdd} 34.9n {vdd} '34.9n+e' 0 41.0n 0 '41.0n+e' {vdd} 42.5n {vdd} '42.5n+e' 0
-+ 49.5n 0 '49.5n+e' {vdd} 51.0n {vdd} '51.0n+e' 0 58.9n 0 '58.9n+e' {vdd} 60.4n {vdd} '60.4n+e' 0
-+ 69.2n 0 '69.2n+e' {vdd})
-vcode0 code0_source 0 pwl(0 0 16.75n 0 '16.75n+e' {vdd} 21.65n {vdd} '21.65n+e' 0 27.45n 0 '27.45n+e'
-+ {vdd} 34.15n {vdd} '34.15n+e' 0 41.75n 0 '41.75n+e' {vdd} 50.25n {vdd} '50.25n+e' 0 59.65n 0
-+ '59.65n+e' {vdd})
-vcode1 code1_source 0 pwl(0 0 21.65n 0 '21.65n+e' {vdd} 34.15n {vdd} '34.15n+e' 0 50.25n 0
-+ '50.25n+e' {vdd})
-vcode2 code2_source 0 pwl(0 0 34.15n 0 '34.15n+e' {vdd})
+* about 1.3 times the code's delay at ss. READ stays low through read B, so
+* that read B starts no strobe. EN rises 0.45 ns before RD in read A, as DEN
+* does in the core, and 1.1 ns before each later START, the core's lead at
+* ss, and falls 2.5 ns before the next rise, so that the dummy column of the
+* delay line starts each code from rest.
+vwrite write_source 0 pwl(0 {vdd} 12n {vdd} '12n+e' 0 17.6n 0 '17.6n+e' {vdd} 21.5n {vdd} '21.5n+e' 0
++ 25.88n 0 '25.88n+e' {vdd} 29.78n {vdd} '29.78n+e' 0 35.08n 0 '35.08n+e' {vdd} 38.98n {vdd} '38.98n+e' 0
++ 45.16n 0 '45.16n+e' {vdd} 49.06n {vdd} '49.06n+e' 0 56.08n 0 '56.08n+e' {vdd} 59.98n {vdd} '59.98n+e' 0
++ 67.83n 0 '67.83n+e' {vdd} 71.73n {vdd} '71.73n+e' 0 80.37n 0 '80.37n+e' {vdd} 84.27n {vdd} '84.27n+e' 0
++ 93.72n 0 '93.72n+e' {vdd})
+venable enable_source 0 pwl(0 0 12.05n 0 '12.05n+e' {vdd} 17.9n {vdd} '17.9n+e' 0 20.4n 0 '20.4n+e' {vdd}
++ 26.18n {vdd} '26.18n+e' 0 28.68n 0 '28.68n+e' {vdd} 35.38n {vdd} '35.38n+e' 0 37.88n 0 '37.88n+e' {vdd}
++ 45.46n {vdd} '45.46n+e' 0 47.96n 0 '47.96n+e' {vdd} 56.38n {vdd} '56.38n+e' 0 58.88n 0 '58.88n+e' {vdd}
++ 68.13n {vdd} '68.13n+e' 0 70.63n 0 '70.63n+e' {vdd} 80.67n {vdd} '80.67n+e' 0 83.17n 0 '83.17n+e' {vdd}
++ 94.02n {vdd} '94.02n+e' 0)
+vcode0 code0_source 0 pwl(0 0 18.9n 0 '18.9n+e' {vdd} 27.18n {vdd} '27.18n+e' 0 36.38n 0 '36.38n+e'
++ {vdd} 46.46n {vdd} '46.46n+e' 0 57.38n 0 '57.38n+e' {vdd} 69.13n {vdd} '69.13n+e' 0 81.67n 0
++ '81.67n+e' {vdd})
+vcode1 code1_source 0 pwl(0 0 27.18n 0 '27.18n+e' {vdd} 46.46n {vdd} '46.46n+e' 0 69.13n 0
++ '69.13n+e' {vdd})
+vcode2 code2_source 0 pwl(0 0 46.46n 0 '46.46n+e' {vdd})
 
 * sources through kit cells
 xbreset reset_source 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
@@ -137,7 +145,7 @@ xbread write_source 0 0 vdd vdd read sky130_fd_sc_hd__inv_1
 xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 xbcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xbcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xbenable vdd 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
+xbenable enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 
 * RD and PCH_B drivers of 32 half rows, and the RDB inverters of 256 columns
 XMRDN rd rd_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=41.6 nf=1
@@ -191,7 +199,7 @@ xrow15 wl15 rdb pch_b mates15 strb vdd word_row
 * times within 11 ps of a run with 25 ps steps, where the default trtol of 7
 * moved the guard step by 90 ps.
 .options klu bypass=1 trtol=1
-.tran 50p 69.5n 0 0.25n uic
+.tran 50p 94.2n 0 0.25n uic
 
 .control
 set num_threads=1
@@ -221,7 +229,7 @@ set word_row = 15
 set word_paths = ( 1 3 5 7 9 11 13 15 )
 set word_bits = ( 0 1 2 3 4 5 6 7 )
 .include read_spread.ctl
-set pulse_ends = ( 16.1n 21n 26.8n 33.5n 41.1n 49.6n 59n 69.3n )
+set pulse_ends = ( 17.7n 25.98n 35.18n 45.26n 56.18n 67.93n 80.47n 93.82n )
 .include guard_step.ctl
 let guard_margin_ns = guard_step_ns - read_spread_ns
 print read_mean_ns
