@@ -7,6 +7,10 @@ module goa5t_march (
     input  logic       CAL_DONE,
     input  logic       CAL_ERR,
     input  logic [2:0] CODE,
+    input  logic       CORE_CE,
+    input  logic       CORE_WEN,
+    input  logic [4:0] CORE_A,
+    input  logic [7:0] CORE_D,
     output logic       RST_N,
     output logic       CE,
     output logic       WEN,
@@ -34,6 +38,7 @@ module goa5t_march (
     int         mark1_edge;
     int         mark2_edge;
     logic [7:0] code_failed;
+    logic [7:0] code_judged;
     int         sweep_code;
     logic       count_bits;
 
@@ -41,6 +46,8 @@ module goa5t_march (
     logic       pending_count;
     int         pending_code;
     logic [7:0] pending_expect;
+    logic       trial_read;
+    logic       trial_written;
 
     function automatic logic [7:0] checker_word(input int word);
         return (((word >> 1) + (word & 1)) % 2 == 1) ? 8'hFF : 8'h00;
@@ -60,6 +67,27 @@ module goa5t_march (
         pending_count  = count_bits;
         pending_code   = sweep_code;
         pending_expect = D;
+    end
+
+    // Judge the calibration's own trial reads of word 31 from the core side,
+    // as the sweep judges its reads, and never from what goa5t_cal decides.
+    // A trial counts only when word 31 was written with 0x00 just before it.
+    // CODE at the judging edge is the code that the read was performed at.
+    always @(posedge CLK) begin
+        if (trial_read && !$isunknown(CODE)) begin
+            code_judged[CODE] = 1'b1;
+            if (Q !== 8'h00)
+                code_failed[CODE] = 1'b1;
+        end
+        trial_read = 1'b0;
+        if (CAL_DONE !== 1'b1 && CORE_CE === 1'b1 && CORE_A === 5'd31) begin
+            if (CORE_WEN === 1'b1) begin
+                trial_written = (CORE_D === 8'h00);
+            end else if (CORE_WEN === 1'b0) begin
+                trial_read    = trial_written;
+                trial_written = 1'b0;
+            end
+        end
     end
 
     // advance one cycle and place the marks
@@ -116,24 +144,27 @@ module goa5t_march (
     endtask
 
     initial begin
-        edge_count   = 0;
-        bits_ok      = 0;
-        mark1_edge   = -1;
-        mark2_edge   = -1;
-        code_failed  = 8'h00;
-        sweep_code   = -1;
-        pending_read = 1'b0;
-        RST_N       <= #1 1'b0;
-        CE           = 1'b0;
-        WEN          = 1'b0;
-        A            = 5'd0;
-        D            = 8'h00;
-        count_bits   = 1'b0;
-        MARK1        = 1'b0;
-        MARK2        = 1'b0;
-        FINISH       = 1'b0;
-        TEST_CODE_EN = 1'b0;
-        TEST_CODE    = 3'd0;
+        edge_count    = 0;
+        bits_ok       = 0;
+        mark1_edge    = -1;
+        mark2_edge    = -1;
+        code_failed   = 8'h00;
+        code_judged   = 8'h00;
+        sweep_code    = -1;
+        pending_read  = 1'b0;
+        trial_read    = 1'b0;
+        trial_written = 1'b0;
+        RST_N        <= #1 1'b0;
+        CE            = 1'b0;
+        WEN           = 1'b0;
+        A             = 5'd0;
+        D             = 8'h00;
+        count_bits    = 1'b0;
+        MARK1         = 1'b0;
+        MARK2         = 1'b0;
+        FINISH        = 1'b0;
+        TEST_CODE_EN  = 1'b0;
+        TEST_CODE     = 3'd0;
 
         // reset, then calibration within its window (99 fails the row)
         $display("march: reset for %0d cycles", RESET_CYCLES);
@@ -152,18 +183,24 @@ module goa5t_march (
         $display("march: calibration took %0d cycles, code %0d, error %0d",
                  cal_cycles, cal_code, cal_err);
 
-        // word 31 at every code, written before each read as in calibration
-        $display("march: word 31 sweep from cycle %0d", edge_count + 1);
-        code_failed = 8'h00;
-        for (int c = 0; c < 8; c++) begin
-            request(1'b1, 1'b1, 31, 8'h00, 1'b0);
-            read_at_code(c, 31);
-        end
-        settle();
+        // Word 31's lowest passing code. A code that the calibration's trials
+        // did not judge is read here, after a write, until word 31 passes.
+        $display("march: calibration's trial reads judged codes %b, failed %b",
+                 code_judged, code_failed);
         c31 = 8;
-        for (int c = 7; c >= 0; c--)
-            if (!code_failed[c])
+        for (int c = 0; c < 8; c++) begin
+            if (!code_judged[c]) begin
+                $display("march: word 31 at code %0d from cycle %0d", c, edge_count + 1);
+                request(1'b1, 1'b1, 31, 8'h00, 1'b0);
+                read_at_code(c, 31);
+                settle();
+                code_judged[c] = 1'b1;
+            end
+            if (!code_failed[c]) begin
                 c31 = c;
+                break;
+            end
+        end
         $display("march: word 31 first passes at code %0d", c31);
 
         // Read every word from that code upward. At the first code only the

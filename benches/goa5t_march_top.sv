@@ -27,6 +27,7 @@ module goa5t_march_top (
 
     goa5t_march sequencer (
         .CLK(CLK), .Q(Q), .CAL_DONE(cal_done), .CAL_ERR(cal_err), .CODE(code),
+        .CORE_CE(cal_ce), .CORE_WEN(cal_wen), .CORE_A(cal_a), .CORE_D(cal_d),
         .RST_N(rst_n), .CE(ce), .WEN(wen), .A(a), .D(d),
         .TEST_CODE_EN(test_code_en), .TEST_CODE(test_code),
         .MARK1(MARK1), .MARK2(MARK2), .FINISH(FINISH)

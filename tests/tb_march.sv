@@ -28,6 +28,18 @@ module tb_march;
     always @(posedge mark2) $display("mark2_edge = %0d", edges);
     always @(posedge mark1) $display("mark1_read_word = %0d", a);
 
+    // Make the calibration skip one code, as a faulty one would: once its
+    // code reaches the given value, move it one step further before the
+    // trial read.
+    initial begin
+        int skip;
+        if ($value$plusargs("cal_skip=%d", skip)) begin
+            wait (bench.calibration.code === skip[2:0]);
+            @(negedge clk);
+            bench.calibration.code = skip[2:0] + 3'd1;
+        end
+    end
+
     // stop a run that never finishes
     initial begin
         #(20 * 2000);
