@@ -8,10 +8,8 @@ goa5t march with start-up calibration
 
 * Maximum time step (50 ps for the convergence check), clock period and
 * run length. ngspice lowers trtol to 1 for a deck with XSPICE devices, and
-* xtrtol can raise it again (0 keeps 1). trtol 2 took a quarter less CPU at
-* tt and ss with the same reads, but at ss with the calibration's fill it
-* stopped on a time step too small at a clock edge, so the march keeps 1.
-.param maxstep=100p period=20n cycles=825 xtrtol=0
+* xtrtol raises it again (0 keeps 1).
+.param maxstep=100p period=20n cycles=825 xtrtol=2
 .csparam maxstep={maxstep}
 .csparam period={period}
 .csparam tstop={cycles*period}
@@ -76,7 +74,10 @@ xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
 * KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time
 * steps. Bypass skips the idle cells' evaluation.
-.options klu bypass=1
+* The trapezoidal rule is damped slightly (xmu 0.45 instead of 0.5), because
+* the buffered inputs rang from step to step while idle, and at trtol 2 the
+* step collapsed at a clock edge at ss with the undamped rule.
+.options klu bypass=1 xmu=0.45
 
 .control
 set num_threads=1
