@@ -74,9 +74,9 @@ xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
 * KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time
 * steps. Bypass skips the idle cells' evaluation.
-* The trapezoidal rule is damped slightly (xmu 0.45 instead of 0.5), because
-* the buffered inputs rang from step to step while idle, and at trtol 2 the
-* step collapsed at a clock edge at ss with the undamped rule.
+* Damp the trapezoidal rule slightly (xmu 0.45, not 0.5). Undamped, the
+* buffered inputs ring from one step to the next while idle, and at trtol 2
+* the march at ss stopped on a time step too small at a clock edge.
 .options klu bypass=1 xmu=0.45
 
 .control

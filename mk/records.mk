@@ -23,11 +23,11 @@ march-1mhz: netlist logic
 	@mkdir -p $(RECORDS)
 	$(SIM) march --corner tt --at period=1u | tee $(RECORDS)/march_1mhz.txt
 
-# the whole march at tt and ss with trtol 1 and 2, and with trtol 1 and
-# steps of at most 50 ps as the reference
+# the whole march at tt and ss with its own step control, and with trtol 1
+# and steps of at most 50 ps as the reference
 march-step: netlist logic
 	@mkdir -p $(RECORDS)
-	$(SIM) march --corner tt,ss --at xtrtol=0,2 | tee $(RECORDS)/march_step.txt
+	$(SIM) march --corner tt,ss | tee $(RECORDS)/march_step.txt
 	$(SIM) march --corner tt,ss --at maxstep=50p --at xtrtol=0 | tee $(RECORDS)/march_step_50p.txt
 
 # each block's shortest bench at the crossings of the specification's ranges
