@@ -357,6 +357,29 @@ Against the references, trtol 2 changes no read, no calibrated code and no calib
 
 It was not kept. With the calibration's fill and MPW at 1.8/0.5 um, the first CI run with trtol 2 (a clean clone of commit 07bebaf, 2026-12-26) stopped the march at ss with "Timestep too small" at 625 ns, the clock edge of cycle 31 where the word 31 sweep starts, and cuts of the same march to 40 cycles (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40`, commit 397fbd6, which differs from 07bebaf only in the design notes and the pending list) stopped at the same point again. The same cuts with trtol 3, with trtol 2 and steps of up to 50 ps or 200 ps, and with trtol 1 ran through it. The CI run was stopped, and the march keeps trtol 1 with steps of up to 100 ps, the setting that every earlier CI run has taken through all five corners. Why the step collapses at that edge with trtol 2 has not been found.
 
+The third attempt (commits d78c1c7 and 1667c10, benches/goa5t_march.sv and benches/march.sp, schematic, column 15 extracted) removed the word 31 sweep and loosened the step control again.
+
+The sequencer now judges the calibration's own trial reads. benches/goa5t_march_top.sv hands it the requests that goa5t_cal sends to the core, and each read of word 31 that follows a write of 0x00 is judged against Q two edges later, at the code that the read was performed at. Neither CAL_DONE nor the calibrated code enters the judgement, so the row cal_excess can still catch a calibration that picks a wrong code. Word 31's lowest passing code is the lowest judged code that reads 0x00, and a code that the trials did not judge is read by the bench itself, after a write, until word 31 passes. A working calibration leaves no such code below its first pass, so the sweep's eight write and read pairs and its two idle cycles are gone, and the march at tt takes 208 cycles instead of 226. The sweep of every word, the checkerboard and its inverse are unchanged. The logic case cal_skip makes the calibration skip code 2, so the bench reads word 31 there itself and finds it two steps below the calibrated code, and the marks of clean.case moved 18 edges earlier.
+
+The collapse was then traced on the cut of 40 cycles at ss (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40 --at xtrtol=2`). It stopped at 625 ns on commit 3a97ade (363 s of CPU) and on commit d78c1c7 (466 s), because the first 31 cycles are the same in both. Scratch copies of that deck that save the clock source and the buffered inputs showed the following:
+- While idle, CLK, CE, WEN and A swing by about 0.1 mV from one time point to the next. This is the undamped mode of the trapezoidal rule on nodes whose time constants are far shorter than the 100 ps step, and trtol 2 lets it stand.
+- The last accepted time point lies 2.9 fs before the corner of the clock source at 625 ns. The 100 ps steps that lead there start from a point that lies 2.9 fs before 615.5 ns.
+- From that point no step converged down to ngspice's smallest step (1e-21 s), and ngspice named no node or device.
+- With the smallest breakpoint spacing raised from 1e-20 s to 5 fs (`.options minbreak=5e-15`), which drops the clock's corner, the cut stopped at the same point. With the trapezoidal rule damped (`.options xmu=0.45`) it ran through, with the swing at CLK gone and the last point 3.9 ps before that corner. Without the start-up file that signoff gives ngspice it ran through as well.
+
+The collapse therefore needs a time point within a few femtoseconds of the clock's corner, and any change of the step history moves it. Why no step converges from that point was not found. A copy stopped just before the edge, to change one option at a time, moved the time points itself and showed nothing.
+
+The march now runs with trtol 2 and xmu 0.45. Each run below is one whole march of commit 1667c10 (`signoff sim signoff/goa5t.toml march --corner C`, and for the references `--at maxstep=50p --at xtrtol=0`, 2026-12-26). The references keep xmu 0.45. CPU is user and system time from /usr/bin/time around each `signoff sim`, with 9 to 11 simulations sharing the eight cores.
+
+| Corner, step control | CPU (s) | Bits | Calibrated code | cal_cycles | cal_excess_steps | t_access_ns |
+|---|---|---|---|---|---|---|
+| tt, trtol 2, steps up to 100 ps (kept) | 2913 | 512 | 3 | 25 | 1 | 3.481, 3.499 |
+| tt, trtol 1, steps up to 50 ps (reference) | 4444 | 512 | 3 | 25 | 1 | 3.469, 3.489 |
+| ss, trtol 2, steps up to 100 ps (kept) | 2731 | 512 | 4 | 28 | 1 | 6.626, 6.682 |
+| ss, trtol 1, steps up to 50 ps (reference) | 4012 | 512 | 4 | 28 | 1 | 6.645, 6.689 |
+
+Against the references the kept setting changes no read and no judged code, keeps the calibrated code and the calibration's length, and moves t_access_ns by at most 0.35 % and the smallest strobe peak by 0.3 % of the supply. It took 34 % less CPU than the reference at tt and 32 % less at ss. At tt the march took 48.6 minutes, about a quarter less than the 65.8 minutes of the CI run of commit 42e3a7d (sampled every 20 s), so the 45-minute target is still missed by about 4 minutes on a loaded machine. The 18 cycles that the judged trials saved were not timed apart from the step control. With the kept setting, cuts to 100 cycles at sf and fs (`--at cycles=100`, through the calibration and the sweep of every word into the checkerboard, 1253 s and 1491 s) and to 40 cycles at ff (525 s) ran through without a collapse. They stop before the reads that time the access, so they print no t_access_ns. Whole marches at ff, sf and fs were not run with it, so only the next CI run can show that it runs through at every corner.
+
 ## Step control of the whole-core benches
 
 Every whole-core bench was run at tt with its own step control and again with steps of at most 50 ps (`make converge` runs the same pairs; the runs below were started one by one with `signoff sim` on 2026-12-25, schematic). The timing bench already runs with 50 ps steps.
