@@ -8,8 +8,11 @@ goa5t march with start-up calibration
 
 * Maximum time step (50 ps for the convergence check), clock period and
 * run length. ngspice lowers trtol to 1 for a deck with XSPICE devices, and
-* xtrtol raises it again (0 keeps 1).
-.param maxstep=100p period=20n cycles=825 xtrtol=2
+* xtrtol can raise it again (0 keeps 1). trtol 2 alone stopped on a time
+* step too small at a clock edge at ss. With the trapezoidal rule damped to
+* xmu 0.45 it took a third less CPU at tt and ss with the same reads, but
+* only on the delay line before the dummy column, so the march keeps 1.
+.param maxstep=100p period=20n cycles=825 xtrtol=0
 .csparam maxstep={maxstep}
 .csparam period={period}
 .csparam tstop={cycles*period}
@@ -74,10 +77,7 @@ xloadfinish finish 0 0 vdd vdd finish_b sky130_fd_sc_hd__inv_1
 
 * KLU runs the whole core about 1.6 times as fast as SPARSE, with the same time
 * steps. Bypass skips the idle cells' evaluation.
-* Damp the trapezoidal rule slightly (xmu 0.45, not 0.5). Undamped, the
-* buffered inputs ring from one step to the next while idle, and at trtol 2
-* the march at ss stopped on a time step too small at a clock edge.
-.options klu bypass=1 xmu=0.45
+.options klu bypass=1
 
 .control
 set num_threads=1
