@@ -521,3 +521,47 @@ built.
      - Note
      - Start-up bench from DC.
      - not built
+
+Review of the dummy column for the strobe
+-----------------------------------------
+
+After the drawn core was reviewed, a dummy column in front of the coded
+steps was proposed for goa5t_delayline, and one reviewer who had only the
+specification and the changed architecture worked cases through it by
+reading, with no simulation. The rows below are the review's findings on the
+strobe. The line was then built as changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The switched-capacitor line trips near half the supply, while the
+       read trips when WE has lifted BLB through the N1 and N3 follower
+       past the evaluate device's lvt threshold, about 50 % of 1.98 V but
+       62 % of 1.62 V, so a code calibrated at one supply loses its guard
+       step at the other.
+     - Serious
+     - A dummy column (copies of MPW, the WE load, one cell, BLB with its
+       clamp, the evaluate device and the mux) in front of the coded
+       steps, with no DC bias.
+     - drift bench at every corner (first passing code at each supply and
+       temperature, every direction read), delay bench
+   * - S2
+     - A guard step of 0.2 ns does not cover the slowest of 256 bits: the
+       40-sample spread with the calibration's fill is up to 0.42 ns at
+       ss, and a step timed like a gate grows less than the read when the
+       supply falls.
+     - Serious
+     - Steps that scale with the dummy's read (unit loads on a copy of WE
+       behind a starved pfet), each at least the 40-sample spread at every
+       corner and both supplies, mismatch samples in the drift bench, and
+       guard_margin held after a move in both directions.
+     - guard_margin (mismatch read bench, ss and fs), strobe_step; the
+       drift bench's mismatch and the margin after a move are not built
+       (pending, supply-drift)

@@ -2,7 +2,7 @@
 
 goa5t is a 256-bit SRAM macro for SKY130 that keeps per-column dark-offset coefficients beside an image sensor's column readout. The array has 16 rows by 16 columns and is read single-ended through a two-to-one column mux as 32 words of 8 bits. It is built from the disturb-free loadless 5T cell: a cross-coupled pfet_01v8 pair, two nfet_01v8_lvt drivers gated by WE and WEB whose sources meet at a write-assist node X, and a wordline-controlled N3 between X and BLB. One shared inverter per column turns BLB into BL.
 
-Every access is self-timed from the rising clock edge at 50 MHz. The read strobe comes from a current-starved delay line with a 3-bit code, and the code is calibrated at each start-up by a SystemVerilog state machine (goa5t_cal). It fills the fifteen words that share word 31's columns (words 1, 3, ..., 29) with ones, the content that makes a read of 0 slowest, then writes 0x00 to word 31, reads it back at rising codes and keeps the first passing code plus one guard step. Load your data after CAL_DONE, because the calibration overwrites those words.
+Every access is self-timed from the rising clock edge at 50 MHz. The read strobe comes from a dummy column that performs its own read of 0 in every read access, followed by a current-starved stage whose 3-bit code adds unit loads to a copy of WE, so the strobe follows the read across supply and temperature. The code is calibrated at each start-up by a SystemVerilog state machine (goa5t_cal). It fills the fifteen words that share word 31's columns (words 1, 3, ..., 29) with ones, the content that makes a read of 0 slowest, then writes 0x00 to word 31, reads it back at rising codes and keeps the first passing code plus one guard step. Load your data after CAL_DONE, because the calibration overwrites those words.
 
 ```
         CLK CE WEN A[4:0] D[7:0]      RST_N      TEST_CODE_EN TEST_CODE[2:0]
@@ -41,21 +41,21 @@ User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port unt
 
 ## Results
 
-All figures below come from the CI run on a clean clone of commit 42e3a7d (2026-12-26). Column 15 of the core is simulated from its drawn and extracted layout, and every other block from its schematic (xschem blocks, hand-written goa5t_core), with the other fifteen columns loaded by the drawn column's extracted wiring. No figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
+All figures below come from the CI run on a clean clone of commit 27d1c1b (2026-12-26). Column 15 of the core is simulated from its drawn and extracted layout, and every other block from its schematic (xschem blocks, hand-written goa5t_core), with the other fifteen columns loaded by the drawn column's extracted wiring. No figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | rw_typical | 512 bits at tt | 512, met | march |
 | rw_corners | 512 bits | 512 at every corner, met | march |
-| access | at most 8 ns | 6.71 ns at ss, met | march |
-| access_stretch | at most 5 ns (stretch) | 6.71 ns at ss, missed (pending) | march |
-| cal_cycles | at most 64 | 28 at ss, met | march |
-| cal_excess | 0 to 2 steps | 0 to 1, met | march |
+| access | at most 8 ns | 6.48 ns at ss, met | march |
+| access_stretch | at most 5 ns (stretch) | 6.48 ns at ss, missed (pending) | march |
+| cal_cycles | at most 64 | 25 at tt, ff and sf, met | march |
+| cal_excess | 0 to 2 steps | 1 at every corner, met | march |
 | hold_low | at most 10 % | 6.43 % at ss, 0 C, met | retention, 40 samples |
 | hold_high | at least 90 % | 100 %, met | retention, 40 samples |
 | self_refresh | at least 1 | 1.65 at fs, 70 C, met | leakage |
-| standby | at most 3 uA | 0.925 uA at ff, met | standby |
-| active | at most 300 uA | 304.45 uA at tt, missed (pending) | power |
+| standby | at most 3 uA | 0.931 uA at ff, met | standby |
+| active | at most 300 uA | 311.71 uA at tt, missed (pending) | power |
 | model_agree | at most 15 % | not built (pending) | |
 | logic_bench, logic_reset | 0 failures | 0, met | logic (Icarus) |
 | flow_setup, flow_hold, flow_violations | | not built (pending) | |
@@ -66,7 +66,7 @@ All figures below come from the CI run on a clean clone of commit 42e3a7d (2026-
 | idle_low (own) | -30 % to 10 % | -4.5 % at ss, met | disturb |
 | hammer_read0, hammer_read1 (own) | 32 reads | 32 at every corner, met | hammer |
 | hammer_drawn_read0, hammer_drawn_read1 (own) | 32 reads | 32 at every corner, met | hammer_drawn, extracted column 15 |
-| clock_held_read1 (own) | at least 90 % | 99.9999 % at sf, met | clockheld |
+| clock_held_read1 (own) | at least 90 % | 100 % at every corner, met | clockheld |
 | clock_held_readback (own) | 128 bits | 128 at every corner, met | clockheld |
 | access_leak_ratio (own) | 5 to 10 | 5.9 to 190, missed (pending) | leakage |
 | retention_lost (own) | 0 cells | 0, met | retention, 40 samples |
@@ -74,18 +74,18 @@ All figures below come from the CI run on a clean clone of commit 42e3a7d (2026-
 | order_clamp (own) | at least 0.3 ns | 0.315 ns at ff, met | timing |
 | order_wordline (own) | at least 0.3 ns | 0.415 ns at ff, met | timing |
 | order_reset (own) | at least 0.3 ns | 0.629 ns at ff, met | timing |
-| order_next (own) | at least 0.3 ns | 7.69 ns at ss, met | timing |
-| cycle_end (own) | at most 19.7 ns | 14.00 ns at ss, met | timing |
+| order_next (own) | at least 0.3 ns | 6.62 ns at ss, met | timing |
+| cycle_end (own) | at most 19.7 ns | 15.08 ns at ss, met | timing |
 | core_read1 (own) | at least 90 % | 100 %, met | timing |
-| strobe_step (own) | at least 0.1 ns | 0.237 ns at ff, met | delay |
+| strobe_step (own) | at least 0.1 ns | 0.139 ns at ff, met | delay |
 | drift_errors (own) | 0 reads | 0 at every corner, met | drift |
-| standby_settled (own) | at most 1 % | 0.19 % at ss, met | standby |
+| standby_settled (own) | at most 1 % | 0.17 % at ss, met | standby |
 | standby_split (own) | at least 80 % | 98.3 % at fs, met | standby |
-| guard_margin (own) | at least 0 ns | 0.159 ns at fs, met | mismatch_read, 8 samples at ss and fs (40 samples outside CI, `make mismatch-read`: 0.159 ns at fs, met) |
+| guard_margin (own) | at least 0 ns | 0.098 ns at fs, met | mismatch_read, 8 samples at ss and fs (the 40 samples of `make mismatch-read` were not rerun with the dummy-column line) |
 
 goa5t ended in SIGNOFF OPEN in that run: every row that failed is on the pending list. goa5t_column ended in SIGNOFF PASS.
 
-CPU time, one ngspice thread with KLU, sampled every 20 s in that CI run: the march 65.8 minutes at tt and 62.9 at ss (62.3 to 69.0 at the other corners, against a target of 45 at tt, pending march-cpu), the held-clock bench 7.4 and 9.0 minutes (10.2 at ff), standby 1.8 and 1.4 minutes, timing 18.4 minutes at tt (its operating point needed source stepping) and 2.4 at ss, power 2.3 minutes at tt, the drift bench 2.9 and 2.8 minutes, and the mismatch read bench 10.9 minutes for its 16 samples. The whole CI run took 4264 s of wall time and 520 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run), against the 60 minutes of wall time asked.
+CPU time, one ngspice thread with KLU: in that CI run the march took about 75 minutes of CPU at each corner (process times, with other marches sharing the cores for its first 40 minutes), against a target of 45 at tt (pending march-cpu). `signoff sim` runs of the same benches at commit 27d1c1b, side by side on the eight cores before the CI run (user time from /usr/bin/time around each command), took 67 minutes a corner on average for the march, 39 minutes for the held-clock bench at all five corners, 33 minutes for timing at all five (most of it at tt, whose operating point needed source stepping), 9 minutes for standby at all five, 2.6 minutes for power at tt, 16 minutes for the column bench at all five, 17 minutes for the mismatch read bench's 16 samples and 1 minute for the delay bench. The drift bench took 37 minutes for its five corners in a run of the same bench with a coded stage of twice the present width, against about 14 minutes before the dummy column, because it holds eight copies of the line and its wordlines now pass through decoder gates. The whole CI run took 4928 s of wall time and 605 minutes of CPU (user and system, measured with /usr/bin/time around .ci/run), against the 60 minutes of wall time asked.
 
 Open rows and parts not built yet are listed in signoff/pending, which the test command prints. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and the design review table is in doc/design_review.rst.
 
@@ -98,13 +98,13 @@ Column 15 of the core, the critical column at the far end of the wordlines, is t
 | Item | Result | Source |
 |---|---|---|
 | Column | 841.7 um2 | `signoff run signoff/goa5t_column.toml --only drawn`, commit 5b175f8 |
-| DRC, LVS, extraction | clean, matched, for goa5t_column and goa5t_column15 | CI run on a clean clone of commit 42e3a7d |
-| column_rw (at least 34 reads) | 34 at every corner | CI run on a clean clone of commit 42e3a7d, extracted |
-| Layout fault (a missing contact on P1's gate) | caught by LVS | CI run on a clean clone of commit 42e3a7d |
-| hammer_drawn_read0, hammer_drawn_read1 (own, 32 reads) | 32 of each at every corner | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
-| order_clamp, order_wordline, order_reset, order_next, cycle_end, core_read1 (own) | met at every corner, smallest clamp margin 0.315 ns at ff, cycle end 14.00 ns at ss | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
-| active | 304.45 uA at tt, with the other columns carrying the drawn wiring, missed (pending) | CI run on a clean clone of commit 42e3a7d, column 15 extracted |
-| rw_corners, access at ss | 512 bits at every corner, access 6.71 ns at ss (calibrated code 4), met, access_stretch missed | CI run on a clean clone of commit 42e3a7d, column 15 extracted, 62.9 minutes of CPU at ss |
+| DRC, LVS, extraction | clean, matched, for goa5t_column and goa5t_column15 | CI run on a clean clone of commit 27d1c1b |
+| column_rw (at least 34 reads) | 34 at every corner | CI run on a clean clone of commit 27d1c1b, extracted |
+| Layout fault (a missing contact on P1's gate) | caught by LVS | CI run on a clean clone of commit 27d1c1b |
+| hammer_drawn_read0, hammer_drawn_read1 (own, 32 reads) | 32 of each at every corner | CI run on a clean clone of commit 27d1c1b, column 15 extracted |
+| order_clamp, order_wordline, order_reset, order_next, cycle_end, core_read1 (own) | met at every corner, smallest clamp margin 0.315 ns at ff, cycle end 15.08 ns at ss | CI run on a clean clone of commit 27d1c1b, column 15 extracted |
+| active | 311.71 uA at tt, with the other columns carrying the drawn wiring, missed (pending) | CI run on a clean clone of commit 27d1c1b, column 15 extracted |
+| rw_corners, access at ss | 512 bits at every corner, access 6.48 ns at ss (calibrated code 2), met, access_stretch missed | CI run on a clean clone of commit 27d1c1b, column 15 extracted, about 75 minutes of CPU at ss |
 
 ## Getting started
 
@@ -155,7 +155,7 @@ Runs too long for CI are make targets that leave their output in build/records:
 | Target | Run |
 |---|---|
 | converge | power, held-clock and standby benches at tt with their own step control and with steps of at most 50 ps |
-| march-step | the whole march at tt and ss with trtol 1 and 2, and with trtol 1 and 50 ps steps as the reference |
+| march-step | the whole march at tt and ss with its own step control, and with 50 ps steps as the reference |
 | march-1mhz | the march at tt with a 1 MHz clock |
 | mismatch-read | the mismatch read bench over 40 samples at ss and fs, two at a time (benches/mismatch_read.toml) |
 | crossings | each block's shortest bench at ss with 1.98 V and 0 C, at ff with 1.62 V and 70 C, and at both with the passives at the opposite extreme (benches/crossings.toml) |

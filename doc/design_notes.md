@@ -87,7 +87,7 @@ The 128-read disturb runs show every low node of the column sitting 0.13 to 0.34
 
 The calibration picks its code at the supply and temperature of start-up, and nothing recalibrates it when the supply moves inside its range. The blbread and delay benches were run at every process, at 0 C and 70 C, and at 1.62 V and 1.98 V (`signoff sim signoff/goa5t.toml blbread --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=0,70`, and the same for delay, schematic). The read path is timed from WL to BL at half the supply, and the delay line at code 1.
 
-| Process, temperature | Read path, 1.98 V to 1.62 V (ns) | Delay line code 1, 1.98 V to 1.62 V (ns) | Strobe loss (ns) |
+| Process, temperature | Read path, 1.98 V to 1.62 V (ns) | Switched-capacitor line, code 1, 1.98 V to 1.62 V (ns) | Strobe loss (ns) |
 |---|---|---|---|
 | tt, 0 C | 0.46 to 1.59 | 0.93 to 1.56 | 0.49 |
 | tt, 70 C | 0.51 to 1.43 | 0.94 to 1.42 | 0.44 |
@@ -117,11 +117,11 @@ At 1.98 V, WE is above 1.1 V when the wordline opens, so BLB follows at once and
 
 ### The drift bench
 
-The drift bench (benches/drift.sp, row drift_errors) reads two schematic columns with their wire estimates, sharing 16 wordline drivers and eight delay lines, one for each code, each with a capture flop per column behind the column's mux. DSTART and DEN come from and2_1 gates as in the control block, and every edge keeps the windows of the column bench (the core at ss with code 7), so every code strobes inside START. The rows other than row 15 hold 1 in one column and 0 in the other, row 15 the opposite. Cycle 0 is a dummy read, cycle 1 reads row 15 (in the first column the calibration read, a 0 against 15 ones) and the next 15 cycles read the other rows, so 32 reads cover every bit in both values. One ngspice run per corner repeats this at 1.98 V and 1.62 V, at 0 C and 70 C, through `alterparam`, `reset` and `option temp`. benches/drift_reads.tcl takes the first passing code plus one at each condition from the calibration read, reads every condition at every calibrated code, and prints the wrong reads of each of the 16 directions (same condition included) as `drift_errors`. Its known answers are in tests/run_drift_reads.tcl (`make drift-test`).
+The drift bench (benches/drift.sp, row drift_errors) reads two schematic columns with their wire estimates, sharing 16 wordline drivers and eight delay lines, one for each code, each with a capture flop per column behind the column's mux. Each line has its own DSTART and DEN gates (and2_1), as the core has for its one line. RD, DSTART and DEN keep the windows of the column bench (the core at ss with code 7), so every code strobes inside START. Since commit 7274005 the wordlines follow WLEN through a copy of the decoder's enable inverter, row gate and driver, so they move with the supply as the core's do. Before that commit they had fixed edges, which held the array's wordline still while a strobe built from gates moved with the supply. The rows other than row 15 hold 1 in one column and 0 in the other, row 15 the opposite. Cycle 0 is a dummy read, cycle 1 reads row 15 (in the first column the calibration read, a 0 against 15 ones) and the next 15 cycles read the other rows, so 32 reads cover every bit in both values. One ngspice run per corner repeats this at 1.98 V and 1.62 V, at 0 C and 70 C, through `alterparam`, `reset` and `option temp`. benches/drift_reads.tcl takes the first passing code plus one at each condition from the calibration read, reads every condition at every calibrated code, and prints the wrong reads of each of the 16 directions (same condition included) as `drift_errors`. Its known answers are in tests/run_drift_reads.tcl (`make drift-test`).
 
 Two details of the bench matter. The first read after the operating point passed one code earlier than the same read in later cycles (tt, 1.98 V, 0 C), so the bench starts with a dummy read. A strobe edge and a data edge at 100 ps steps with trtol 1 fall within 10 ps of a run with 20 ps steps, at half the CPU time, while 50 ps steps with the default trtol moved the calibration read at tt, 1.62 V to the next code.
 
-With the present delay line every direction reads all 32 bits right at every corner (`signoff sim signoff/goa5t.toml drift` at each corner, schematic, the bench as first committed on top of ff5b8d9). The first passing code of the calibration read is:
+With the switched-capacitor line that came before the dummy column, every direction read all 32 bits right at every corner (`signoff sim signoff/goa5t.toml drift` at each corner, schematic, the bench as first committed on top of ff5b8d9, with fixed wordline edges). The first passing code of the calibration read was:
 
 | Process | 1.98 V, 0 C | 1.62 V, 0 C | 1.98 V, 70 C | 1.62 V, 70 C | CPU time (s) |
 |---|---|---|---|---|---|
@@ -141,18 +141,18 @@ The table gives, for each attempt, the calibration read's crossing of half suppl
 
 | Line | ss | fs | ff | sf | tt |
 |---|---|---|---|---|---|
-| present line | 0.61, 1.11, 0.57, 0.87 | 0.93, 1.50, 0.82, 1.12 | 1.23, 0.83, 1.13, 0.77 | 0.92, 0.85, 0.89, 0.74 | 0.87, 0.97, 0.83, 0.83 |
+| switched-capacitor line | 0.61, 1.11, 0.57, 0.87 | 0.93, 1.50, 0.82, 1.12 | 1.23, 0.83, 1.13, 0.77 | 0.92, 0.85, 0.89, 0.74 | 0.87, 0.97, 0.83, 0.83 |
 | replica, 16 N1 gates, 18 fF units | -1.79, -1.47, -1.96, -1.69 | | | | |
 | replica, 8 N1 gates, 10 fF units | -1.16, -0.88, -1.26, -1.20 | | | | |
 | replica, 4 N1 gates, 8 fF units | -0.39, -0.13, -0.51, -0.35 | -0.19, -0.21, -0.38, -0.45 | 0.25, -0.56, 0.05, -0.77 | -0.03, -0.25, -0.15, -0.55 | -0.11, -0.25, -0.25, -0.59 |
 
-Over the four conditions the present line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error. Starting the replica from EN instead, which rises about 1 ns before START as RD does in the core, was worse: with 8 N1 gates it gave 4.80, 0.29, 4.86 and 0.61 at ff, because at 1.98 V its WE copy has finished its ramp before the wordline opens, while at 1.62 V it has not. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the present line.
+Over the four conditions the switched-capacitor line moves by 0.54 of a code at ss, 0.68 at fs, 0.46 at ff, 0.18 at sf and 0.14 at tt. The last replica moves by 0.38 at ss and 0.26 at fs, so it follows the slow-NMOS corners better, but by 1.02 at ff, 0.52 at sf and 0.48 at tt, because it slows more than the read when the supply falls where the NMOS is fast. A code calibrated at ff, 1.62 V, 70 C then has no guard step left at 1.98 V, 0 C. Its step is 0.13 ns at ff, 1.98 V, 70 C, and 0.70 ns at ss, 1.62 V, 0 C, and code 7 strobes 9.13 ns after the clock edge at ss, 1.62 V, 0 C, inside the windows of the bench. Code 0 still passes the calibration read at ss, sf and tt, and only just fails at ff, 1.98 V, 70 C, so the range needs a smaller fixed part. The part of the read that the replica does not hold (the control's RD to wordline lead, the decoder, the mux and the flop's setup) is the likely cause of the ff error. Starting the replica from EN instead, which rises about 1 ns before START as RD does in the core, was worse: with 8 N1 gates it gave 4.80, 0.29, 4.86 and 0.61 at ff, because at 1.98 V its WE copy has finished its ramp before the wordline opens, while at 1.62 V it has not. Not built into goa5t_delayline yet. It needs the delay, blbread and timing benches at every corner, the start-up bench, a power figure and a step budget against mismatch before it can replace the switched-capacitor line.
 
 ### A starved line biased from a replica of the read
 
 A second design answered the twelve findings of the first review (design review, the review of the tracking bias) and was itself reviewed before it was built. Two inverter stages are starved on the falling edges that make STRB by lvt feet (nfet_01v8_lvt 4.0/0.15 um), mirrored 2:1 from one bias branch that copies the read of 0 at DC: two pfet_01v8 in series at 0.35 of MPW's width and MPW's length, a diode copy of N1, a copy of N3 gated by EN, and a diode copy of MEVAL that holds VB on a 10 um2 MIM capacitor between reads. Unit loads of 1 um2 MIM sit behind one transmission gate each, because one gate per bit in front of 2 or 4 units made code 4 faster than code 3. With EN low nothing conducts.
 
-In scratch decks (the drift bench cut to its dummy and calibration reads, eight copies of the line, every process at the four conditions of the table above, MPW at 1.2/0.5 um, schematic columns of commit 350d3f8; the decks are not kept in the project), the calibration read moved by 0.08 (tt), 0.37 (ss), 0.43 (ff), 0.24 (sf) and 0.48 (fs) of a code over the four conditions, against 0.14, 0.54, 0.46, 0.18 and 0.68 for the present line, and the supply pin drew at most 0.24 nA with EN low. With MPW at 1.5/0.5 um in both the column and the replica, the move grew to 0.78 at ss and 1.24 at ff, because the wider MPW makes the read less dependent on the supply while the replica keeps its own dependence.
+In scratch decks (the drift bench cut to its dummy and calibration reads, eight copies of the line, every process at the four conditions of the table above, MPW at 1.2/0.5 um, schematic columns of commit 350d3f8; the decks are not kept in the project), the calibration read moved by 0.08 (tt), 0.37 (ss), 0.43 (ff), 0.24 (sf) and 0.48 (fs) of a code over the four conditions, against 0.14, 0.54, 0.46, 0.18 and 0.68 for the switched-capacitor line, and the supply pin drew at most 0.24 nA with EN low. With MPW at 1.5/0.5 um in both the column and the replica, the move grew to 0.78 at ss and 1.24 at ff, because the wider MPW makes the read less dependent on the supply while the replica keeps its own dependence.
 
 The review found four faults that must be mended before the line is built (design review, the review of the replica-biased line):
 - the first read after reset or a long idle strobes 2 to 3 ns late or not at all, because VB starts from ground,
@@ -161,6 +161,33 @@ The review found four faults that must be mended before the line is built (desig
 - a part calibrated at ss and 1.98 V reaches about 8.2 ns of access at 1.62 V and 0 C.
 
 The line was not built, and the column's MPW has since become 1.8/0.5 um, so the branch must be retuned before a third attempt.
+
+### A dummy column in front of the coded steps
+
+The third attempt times the strobe with a copy of the read itself instead of a bias. goa5t_delayline performs one read of 0 in every read access, on a dummy column:
+- EN, which rises about 0.4 ns before RD in the core, drives a copy of MPW and of the WE pull-down, so the dummy WE starts its ramp a little ahead of the array's. It carries ten N1 gates at full channel and a MIM capacitor for two thirds of the WE wire.
+- One cell holds 0 (Q tied low). Its N3 is gated by START, which rises with WLEN a decoder's delay before the array's wordline, and a small nfet clears its X while EN is low, as the X reset does in the array.
+- The dummy BLB carries the drains of fifteen off N3, the clamp and a MIM capacitor for two thirds of the BLB wire, and drives a copy of the evaluate device, the precharge and the readout's mux.
+
+When the dummy's mux output falls, the coded stage starts. It is a copy of WE charged through a pfet of MPW's size and length and loaded by N1-type gates of 12 um (weights 1, 2 and 4) behind transmission gates, and it is sensed through an N1 follower and an evaluate copy, so that it trips two thresholds up as the read does. Each step therefore follows the read's WE ramp rather than a gate delay. STRB is the NOR of the sense node and START inverted, so it falls with START. With EN low, WE, X, BLB and the stage sit at ground and BL and the sense node are precharged, so the line has no bias to start and no static current, and the first strobe after an idle is like any other.
+
+The dummy carries two thirds of the column-mates' gates and wire so that it leads the array's read by a fraction of a step at 1.62 V, where the read waits on the WE ramp. At 1.98 V its lead comes from START, which reaches the dummy's N3 before WLEN reaches the array's wordline. Scratch decks (the drift bench cut to its dummy and calibration reads) showed the two other places for the code loads to fail. Loads on the dummy WE gave almost no step at 1.98 V for the low codes, because WE has finished its ramp before the wordline opens. Loads on the dummy BL gave steps of a few picoseconds. Those decks are not kept, so their figures are not given here.
+
+In the CI run on a clean clone of commit 27d1c1b (2026-12-26, schematic, column 15 extracted in the core benches) the line gives:
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Delay at code 0, from START (ns) | 1.014 | 2.652 | 0.633 | 1.533 | 0.777 |
+| Smallest step (ns) | 0.217 | 0.540 | 0.139 | 0.300 | 0.159 |
+| Current with EN low (nA) | 0.17 | 0.008 | 6.8 | 1.4 | 0.16 |
+| drift: first passing code at 1.98 V 0 C, 1.62 V 0 C, 1.98 V 70 C, 1.62 V 70 C | 1, 1, 1, 1 | 1, 0, 1, 0 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 |
+| march: calibrated code, t_access_ns | 3, 3.54 | 2, 6.48 | 3, 2.36 | 3, 4.63 | 2, 2.58 |
+
+The delay bench runs at each corner's own supply and temperature, and the drift bench at 1.98 V and 1.62 V, 0 C and 70 C (the four figures in that order). Every direction of the drift bench reads every bit right at every corner. The first passing code stays put over supply and temperature at tt, ff, sf and fs. At ss it is one lower at 1.62 V, where the dummy lags the array's read a little, so a code calibrated at 1.62 V keeps less than a step at 1.98 V. The guard_margin row over samples 1 to 8 is met at ss (0.222 to 0.545 ns, guard step 0.602 to 0.744 ns against read spreads of 0.176 to 0.380 ns) and at fs (0.098 to 0.165 ns, guard step 0.229 to 0.254 ns against 0.086 to 0.131 ns). The access at ss fell from 6.71 to 6.48 ns.
+
+The line costs power. In the power bench at tt the delay line draws 11.4 uA and the readout 6.3 uA (17.7 uA together, against 10.5 uA for both with the switched-capacitor line), mostly the dummy's WE and BLB and the coded stage's loads, and the active row rose from 304.45 to 311.71 uA. Standby at ff rose from 0.925 to 0.931 uA. A copy of the write pull-up MPS on the dummy WE leaked 54 nA at ff with EN low and was left out. The drift bench took 37 minutes of CPU for its five corners (`signoff sim signoff/goa5t.toml drift --corner tt,ss,ff,sf,fs -j 5`, with a coded stage of twice the present width, user time), against about 14 minutes before, because it holds eight copies of the line and its wordlines now pass through decoder gates.
+
+Still open are the drift bench with mismatch samples, where the eight lines, one per code, would each draw their own dummy unlike the macro's one line, and guard_margin after a move between the supplies. Neither is built.
 
 ## Wordline off too close to the end of RD or WR at fast corners
 
@@ -357,7 +384,7 @@ Against the references, trtol 2 changes no read, no calibrated code and no calib
 
 It was not kept. With the calibration's fill and MPW at 1.8/0.5 um, the first CI run with trtol 2 (a clean clone of commit 07bebaf, 2026-12-26) stopped the march at ss with "Timestep too small" at 625 ns, the clock edge of cycle 31 where the word 31 sweep starts, and cuts of the same march to 40 cycles (`signoff sim signoff/goa5t.toml march --corner ss --at cycles=40`, commit 397fbd6, which differs from 07bebaf only in the design notes and the pending list) stopped at the same point again. The same cuts with trtol 3, with trtol 2 and steps of up to 50 ps or 200 ps, and with trtol 1 ran through it. The CI run was stopped, and the march keeps trtol 1 with steps of up to 100 ps, the setting that every earlier CI run has taken through all five corners. Why the step collapses at that edge with trtol 2 has not been found.
 
-The third attempt (commits d78c1c7 and 1667c10, benches/goa5t_march.sv and benches/march.sp, schematic, column 15 extracted) removed the word 31 sweep and loosened the step control again.
+The third attempt (commits d78c1c7 and 1667c10, benches/goa5t_march.sv and benches/march.sp, schematic, column 15 extracted, with the switched-capacitor delay line of that time) removed the word 31 sweep and loosened the step control again. The shorter sweep is kept. The looser step control is not (below).
 
 The sequencer now judges the calibration's own trial reads. benches/goa5t_march_top.sv hands it the requests that goa5t_cal sends to the core, and each read of word 31 that follows a write of 0x00 is judged against Q two edges later, at the code that the read was performed at. Neither CAL_DONE nor the calibrated code enters the judgement, so the row cal_excess can still catch a calibration that picks a wrong code. Word 31's lowest passing code is the lowest judged code that reads 0x00, and a code that the trials did not judge is read by the bench itself, after a write, until word 31 passes. A working calibration leaves no such code below its first pass, so the sweep's eight write and read pairs and its two idle cycles are gone, and the march at tt takes 208 cycles instead of 226. The sweep of every word, the checkerboard and its inverse are unchanged. The logic case cal_skip makes the calibration skip code 2, so the bench reads word 31 there itself and finds it two steps below the calibrated code, and the marks of clean.case moved 18 edges earlier.
 
@@ -369,7 +396,7 @@ The collapse was then traced on the cut of 40 cycles at ss (`signoff sim signoff
 
 The collapse therefore needs a time point within a few femtoseconds of the clock's corner, and any change of the step history moves it. Why no step converges from that point was not found. A copy stopped just before the edge, to change one option at a time, moved the time points itself and showed nothing.
 
-The march now runs with trtol 2 and xmu 0.45. Each run below is one whole march of commit 1667c10 (`signoff sim signoff/goa5t.toml march --corner C`, and for the references `--at maxstep=50p --at xtrtol=0`, 2026-12-26). The references keep xmu 0.45. CPU is user and system time from /usr/bin/time around each `signoff sim`, with 9 to 11 simulations sharing the eight cores.
+With trtol 2 and xmu 0.45, each run below is one whole march of commit 1667c10 (`signoff sim signoff/goa5t.toml march --corner C`, and for the references `--at maxstep=50p --at xtrtol=0`, 2026-12-26). The references keep xmu 0.45. CPU is user and system time from /usr/bin/time around each `signoff sim`, with 9 to 11 simulations sharing the eight cores.
 
 | Corner, step control | CPU (s) | Bits | Calibrated code | cal_cycles | cal_excess_steps | t_access_ns |
 |---|---|---|---|---|---|---|
@@ -378,7 +405,9 @@ The march now runs with trtol 2 and xmu 0.45. Each run below is one whole march 
 | ss, trtol 2, steps up to 100 ps (kept) | 2731 | 512 | 4 | 28 | 1 | 6.626, 6.682 |
 | ss, trtol 1, steps up to 50 ps (reference) | 4012 | 512 | 4 | 28 | 1 | 6.645, 6.689 |
 
-Against the references the kept setting changes no read and no judged code, keeps the calibrated code and the calibration's length, and moves t_access_ns by at most 0.35 % and the smallest strobe peak by 0.3 % of the supply. It took 34 % less CPU than the reference at tt and 32 % less at ss. At tt the march took 48.6 minutes, about a quarter less than the 65.8 minutes of the CI run of commit 42e3a7d (sampled every 20 s), so the 45-minute target is still missed by about 4 minutes on a loaded machine. The 18 cycles that the judged trials saved were not timed apart from the step control. With the kept setting, cuts to 100 cycles at sf and fs (`--at cycles=100`, through the calibration and the sweep of every word into the checkerboard, 1253 s and 1491 s) and to 40 cycles at ff (525 s) ran through without a collapse. They stop before the reads that time the access, so they print no t_access_ns. Whole marches at ff, sf and fs were not run with it, so only the next CI run can show that it runs through at every corner.
+Against the references the kept setting changes no read and no judged code, keeps the calibrated code and the calibration's length, and moves t_access_ns by at most 0.35 % and the smallest strobe peak by 0.3 % of the supply. It took 34 % less CPU than the reference at tt and 32 % less at ss. At tt the march took 48.6 minutes, about a quarter less than the 65.8 minutes of the CI run of commit 42e3a7d (sampled every 20 s), so the 45-minute target is still missed by about 4 minutes on a loaded machine. The 18 cycles that the judged trials saved were not timed apart from the step control. With the kept setting, cuts to 100 cycles at sf and fs (`--at cycles=100`, through the calibration and the sweep of every word into the checkerboard, 1253 s and 1491 s) and to 40 cycles at ff (525 s) ran through without a collapse. They stop before the reads that time the access, so they print no t_access_ns. In the CI run on a clean clone of commit 27d1c1b (2026-12-26), with the shorter sweep, the dummy-column delay line and trtol 1, the march read 512 of 512 bits at every corner and took about 75 minutes of CPU at each corner (process times read while it ran, with three or four other marches sharing the eight cores for its first 40 minutes). The same marches run side by side with signoff sim before it took 67 minutes each on average (20169 s of user time for the five). That CI run took 4928 s of wall time and 605 minutes of CPU (user and system, /usr/bin/time around .ci/run).
+
+Whole marches at ff, sf and fs were not run with trtol 2 and xmu 0.45. The dummy-column delay line landed with the shorter sweep (commit 7274005), and it was run through every corner only with trtol 1, so commit cd4ed3f set the march back to trtol 1 without damping. A march with trtol 2 and xmu 0.45 at all five corners on the dummy-column line is the next step.
 
 ## Step control of the whole-core benches
 
