@@ -109,7 +109,7 @@ note 2300 -600 "Coded stage: a WE copy starved by an MPW copy and loaded by N1-t
 cell inv_1 xdone 2300 -500 {A -40 0 DONE_B Y 40 0 DONE}
 mos pfet_01v8 MSTARVE 2600 -500 W2 DONE_B VDD VDD $w_starve 0.5 \
     "MPW's size, so the step scales with the read's WE ramp"
-mos nfet_01v8 MRESET 2600 -360 W2 DONE_B VSS VSS 1.0 0.15 "Clears the stage and its loads within 1 ns after EN falls"
+mos nfet_01v8 MRESET 2600 -360 W2 DONE_B VSS VSS 1.0 0.15 "Clears the stage and its loads between reads"
 set y -220
 foreach bit {0 1 2} weight {1 2 4} {
     set w [format %.4g [expr {$w_gate * $weight}]]

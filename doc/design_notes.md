@@ -171,7 +171,7 @@ The third attempt times the strobe with a copy of the read itself instead of a b
 
 When the dummy's mux output falls, the coded stage starts. It is a copy of WE charged through a pfet of MPW's size and length and loaded by N1-type gates of 12 um (weights 1, 2 and 4) behind transmission gates, and it is sensed through an N1 follower and an evaluate copy, so that it trips two thresholds up as the read does. Each step therefore follows the read's WE ramp rather than a gate delay. STRB is the NOR of the sense node and START inverted, so it falls with START. With EN low, WE, X, BLB and the stage sit at ground and BL and the sense node are precharged, so the line has no bias to start and no static current, and the first strobe after an idle is like any other.
 
-The dummy carries two thirds of the column-mates' gates and wire so that it leads the array's read by a fraction of a step at 1.62 V, where the read waits on the WE ramp. At 1.98 V its lead comes from START, which reaches the dummy's N3 before WLEN reaches the array's wordline. Scratch decks (the drift bench cut to its dummy and calibration reads) showed the two other places for the code loads to fail. Loads on the dummy WE gave almost no step at 1.98 V for the low codes, because WE has finished its ramp before the wordline opens. Loads on the dummy BL gave steps of a few picoseconds. Those decks are not kept, so their figures are not given here.
+The dummy carries two thirds of the column-mates' gates and wire so that it leads the array's read by a fraction of a step at 1.62 V, where the read waits on the WE ramp. At 1.98 V its lead comes from START, which reaches the dummy's N3 before WLEN reaches the array's wordline. Scratch decks (the drift bench cut to its dummy and calibration reads) showed the two other places for the code loads to fail. Loads on the dummy WE gave almost no step at 1.98 V for the low codes, because WE has finished its ramp before the wordline opens. Loads on the dummy BL gave steps far smaller than the read's spread. Those decks are not kept, so their figures are not given here.
 
 In the CI run on a clean clone of commit 27d1c1b (2026-12-26, schematic, column 15 extracted in the core benches) the line gives:
 
