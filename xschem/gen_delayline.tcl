@@ -82,7 +82,7 @@ mos pfet_01v8 MPW 500 -500 WE RDB VDD VDD 1.8 0.5 "Copy of the column's read pul
 mos nfet_01v8 MNA 500 -220 WE VDD PULLDOWN VSS 1.0 0.15 "Copy of the WE pull-down stack"
 mos nfet_01v8 MNB 500 -80 PULLDOWN RDB VSS VSS 1.0 0.15 "Copy of the WE pull-down stack"
 mos nfet_01v8_lvt MMATES 500 60 VSS WE VSS VSS $w_mates 0.2 \
-    "Ten of the fifteen mates' N1 gates at full channel, so that the dummy leads the read of 0 against ones by about a code step at 1.62 V"
+    "Ten of the fifteen mates' N1 gates at full channel, so that the dummy leads the read of 0 against ones by a fraction of a code step at 1.62 V"
 mim CWE 500 200 WE $wire_side "Two thirds of the WE wire, for the same lead"
 
 # dummy cell holding 0
