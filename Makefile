@@ -22,12 +22,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/top_subckt.t
 generated-check:
 	tclsh tests/check_generated.tcl
 
-# Run the known-answer tests of the decks' own measurements, and check the
-# mismatch bench's read path against the netlisted column
+# Run the known-answer tests of the decks' own measurements, check the
+# mismatch bench's read path against the netlisted column, and check that
+# the core holds only kit devices and wire loads
 measure-test: netlist
 	tclsh tests/run_measure.tcl
 	tclsh tests/test_strobe_peak.tcl
 	tclsh tests/check_read_path.tcl
+	tclsh tests/check_core_elements.tcl
 
 # Run the known-answer tests of the drift bench's read count
 drift-test:

@@ -141,7 +141,7 @@ The project's own tests take a few seconds and can be run alone:
 |---|---|
 | generated-check | every generated schematic and symbol is byte for byte what its generator in xschem/ writes |
 | logic-test | goa5t_cal's march and reset benches in Icarus, over the cases in tests/cases/*.case |
-| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell or stands capacitors for, the capacitors' values, and that the bench holds no ideal switch (tests/check_read_path.tcl) |
+| measure-test | the measurements that the decks share (benches/march_access.ctl, benches/worst.ctl, benches/delay_steps.inc, and the mismatch bench's benches/read_spread.ctl and benches/guard_step.ctl) against the known answers of tests/cases/*.sp, the march's strobe peak (benches/strobe_peak.ctl) against the decks that tests/test_strobe_peak.tcl writes, and the sizes that the mismatch bench copies from goa5t_column and goa5t_bitcell or stands capacitors for, the capacitors' values, and that the bench holds no ideal switch (tests/check_read_path.tcl), and that goa5t_core and every block below it, down to the kit's cells, hold nothing but kit devices and wire-load capacitors and resistors (tests/check_core_elements.tcl, first over the cases in tests/cases/core_elements) |
 | column-test | the column bench's read count (benches/column_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
 | drift-test | the drift bench's read count (benches/drift_reads.tcl, with benches/read_samples.tcl) against known answers and garbled input |
 | runner-test | both test runners count a must-fail case that is refused for another reason as a failure (tests/cases/runner/) |
