@@ -39,7 +39,7 @@ xbwen 0 0 0 vdd vdd wen sky130_fd_sc_hd__buf_1
 
 xcore clk ce wen a4 a3 a2 a1 vdd
 + 0 0 0 0 0 0 0 0 vdd vdd vdd
-+ q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
++ q7 q6 q5 q4 q3 q2 q1 q0 vdd vdd vdd vdd vdd 0 goa5t_core
 
 * output loads, one kit input each
 xload7 q7 0 0 vdd vdd qb7 sky130_fd_sc_hd__inv_1

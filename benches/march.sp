@@ -62,7 +62,7 @@ xbmark2 mark2_a 0 0 vdd vdd mark2 sky130_fd_sc_hd__buf_1
 xbfinish finish_a 0 0 vdd vdd finish sky130_fd_sc_hd__buf_1
 
 xcore clk ce wen a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 code2 code1 code0
-+ q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
++ q7 q6 q5 q4 q3 q2 q1 q0 vdd vdd vdd vdd vdd 0 goa5t_core
 
 * output loads, one kit input each
 xload7 q7 0 0 vdd vdd qb7 sky130_fd_sc_hd__inv_1

@@ -10,6 +10,13 @@ goa5t supply current with alternating writes and reads
 vcore vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
+* split of the core's current, one branch per supply pin
+vctrl vdd vdd_ctrl 0
+vdecoder vdd vdd_decoder 0
+vdelay vdd vdd_delay 0
+vcolumns vdd vdd_columns 0
+vreadout vdd vdd_readout 0
+
 vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
 xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 
@@ -37,7 +44,7 @@ xbdata data_source 0 0 vbench vbench data sky130_fd_sc_hd__buf_4
 xbinverse data_source 0 0 vbench vbench inverse sky130_fd_sc_hd__inv_4
 
 xcore clk ce wen a4 a3 a2 a1 a0 inverse data inverse data inverse data inverse data 0 vbench vbench
-+ q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
++ q7 q6 q5 q4 q3 q2 q1 q0 vdd_ctrl vdd_decoder vdd_delay vdd_columns vdd_readout 0 goa5t_core
 
 * output loads, one kit input each
 xload7 q7 0 0 vbench vbench qb7 sky130_fd_sc_hd__inv_1
@@ -58,8 +65,8 @@ xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save vcore#branch v(xcore.all)
-save v.xcore.vsupply_ctrl#branch v.xcore.vsupply_decoder#branch v.xcore.vsupply_delay#branch
-save v.xcore.vsupply_columns#branch v.xcore.vsupply_readout#branch
+save vctrl#branch vdecoder#branch vdelay#branch
+save vcolumns#branch vreadout#branch
 echo "power: alternating writes and reads at 50 MHz"
 run
 rusage totcputime
@@ -72,13 +79,13 @@ echo "i_active_ua = $&i_active_ua"
 * split by supply branch, with the decoder's current while ALL is high
 * taken as the X reset
 let all_high = v(xcore.all) gt vdd_level/2
-let i_reset = v.xcore.vsupply_decoder#branch * all_high
-meas tran i_ctrl avg v.xcore.vsupply_ctrl#branch from=85n to=405n
-meas tran i_decoder avg v.xcore.vsupply_decoder#branch from=85n to=405n
+let i_reset = vdecoder#branch * all_high
+meas tran i_ctrl avg vctrl#branch from=85n to=405n
+meas tran i_decoder avg vdecoder#branch from=85n to=405n
 meas tran i_xreset avg i_reset from=85n to=405n
-meas tran i_delay avg v.xcore.vsupply_delay#branch from=85n to=405n
-meas tran i_columns avg v.xcore.vsupply_columns#branch from=85n to=405n
-meas tran i_readout avg v.xcore.vsupply_readout#branch from=85n to=405n
+meas tran i_delay avg vdelay#branch from=85n to=405n
+meas tran i_columns avg vcolumns#branch from=85n to=405n
+meas tran i_readout avg vreadout#branch from=85n to=405n
 let i_control_ua = i_ctrl*1e6
 let i_decoder_ua = (i_decoder - i_xreset)*1e6
 let i_xreset_ua = i_xreset*1e6

@@ -11,6 +11,13 @@ goa5t standby current with the checkerboard stored
 vcore vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
+* split of the core's current, one branch per supply pin
+vctrl vdd vdd_ctrl 0
+vdecoder vdd vdd_decoder 0
+vdelay vdd vdd_delay 0
+vcolumns vdd vdd_columns 0
+vreadout vdd vdd_readout 0
+
 vclock clock_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n 3)
 xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 
@@ -22,7 +29,7 @@ xbdata 0 0 0 vbench vbench data sky130_fd_sc_hd__buf_1
 
 xcore clk ce wen address address address address address
 + data data data data data data data data 0 0 0
-+ q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
++ q7 q6 q5 q4 q3 q2 q1 q0 vdd_ctrl vdd_decoder vdd_delay vdd_columns vdd_readout 0 goa5t_core
 
 * output loads, one kit input each
 xload7 q7 0 0 vbench vbench qb7 sky130_fd_sc_hd__inv_1
@@ -48,8 +55,8 @@ xload0 q0 0 0 vbench vbench qb0 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save vcore#branch v.xcore.vsupply_ctrl#branch v.xcore.vsupply_decoder#branch
-save v.xcore.vsupply_delay#branch v.xcore.vsupply_columns#branch v.xcore.vsupply_readout#branch
+save vcore#branch vctrl#branch vdecoder#branch
+save vdelay#branch vcolumns#branch vreadout#branch
 * Column 15 is extracted and flat, so its cell nodes are xcN_q and xcN_qb
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
@@ -83,11 +90,11 @@ let standby_drift_pct = abs(i_core - i_before)/abs(i_core)*100
 echo "standby_drift_pct = $&standby_drift_pct"
 
 * split by supply branch over the same window
-meas tran i_columns avg v.xcore.vsupply_columns#branch from=$&middle to=$&settle
-meas tran i_decoder avg v.xcore.vsupply_decoder#branch from=$&middle to=$&settle
-meas tran i_ctrl avg v.xcore.vsupply_ctrl#branch from=$&middle to=$&settle
-meas tran i_delay avg v.xcore.vsupply_delay#branch from=$&middle to=$&settle
-meas tran i_readout avg v.xcore.vsupply_readout#branch from=$&middle to=$&settle
+meas tran i_columns avg vcolumns#branch from=$&middle to=$&settle
+meas tran i_decoder avg vdecoder#branch from=$&middle to=$&settle
+meas tran i_ctrl avg vctrl#branch from=$&middle to=$&settle
+meas tran i_delay avg vdelay#branch from=$&middle to=$&settle
+meas tran i_readout avg vreadout#branch from=$&middle to=$&settle
 let standby_columns_ua = i_columns*1e6
 let standby_decoder_ua = i_decoder*1e6
 let standby_periphery_ua = (i_ctrl + i_delay + i_readout)*1e6

@@ -33,7 +33,7 @@ xbcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 
 xcore clk ce wen address address address address address
 + data data data data data data data data code2 code1 code0
-+ q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 goa5t_core
++ q7 q6 q5 q4 q3 q2 q1 q0 vdd vdd vdd vdd vdd 0 goa5t_core
 
 * output loads
 xload7 q7 0 0 vdd vdd qb7 sky130_fd_sc_hd__inv_1

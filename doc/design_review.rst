@@ -124,9 +124,10 @@ Findings of the first review
        budget.
      - Moderate
      - 60 uA budget, taken from the reserve.
-     - power bench at tt, split by supply branch: the X reset (the
-       decoder's current while ALL is high) draws 105.5 uA, 1.8 times the
-       60 uA budget, and the whole core stays under 300 uA
+     - power bench at tt, split by the core's supply pins: the X reset
+       (the decoder's current while ALL is high) draws 111.3 uA, 1.9 times
+       the 60 uA budget, and the whole core 311.7 uA against 300 uA
+       (pending)
    * - R14
      - A drawn column judged only in the models configuration gets no DRC,
        LVS or extraction.
@@ -565,3 +566,23 @@ strobe. The line was then built as changed.
      - guard_margin (mismatch read bench, ss and fs), strobe_step; the
        drift bench's mismatch and the margin after a move are not built
        (pending, supply-drift)
+
+Findings in use
+---------------
+
+These faults were found in the landed design after its reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Five ideal 0 V sources inside goa5t_core split the supply current.
+     - Minor
+     - One supply pin per block kind, tied and measured in the benches.
+     - tests/check_core_elements.tcl

@@ -5,15 +5,11 @@
 * the wordlines and is the critical column.
 
 .subckt goa5t_core CLK CE WEN A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0
-+ CODE2 CODE1 CODE0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS
++ CODE2 CODE1 CODE0 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ VDD_CTRL VDD_DECODER VDD_DELAY VDD_COLUMNS VDD_READOUT VSS
 
-* supply branches, one per block kind, so that the benches can split the
-* current
-vsupply_ctrl VDD VDD_CTRL 0
-vsupply_decoder VDD VDD_DECODER 0
-vsupply_delay VDD VDD_DELAY 0
-vsupply_columns VDD VDD_COLUMNS 0
-vsupply_readout VDD VDD_READOUT 0
+* One supply pin per block kind, so that a bench can measure each one's
+* current. Tie them together outside the core.
 
 * control and input registers
 xctrl CLK CE WEN A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0 STRB

@@ -39,6 +39,8 @@ Every access is self-timed from the rising clock edge at 50 MHz. The read strobe
 
 User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port until then.
 
+goa5t_core has one supply pin per block kind (VDD_CTRL, VDD_DECODER, VDD_DELAY, VDD_COLUMNS and VDD_READOUT) and one ground pin, VSS. Tie the five supply pins together outside the core. They are kept apart so that a testbench can measure each block kind's current.
+
 ## Results
 
 All figures below come from the CI run on a clean clone of commit 27d1c1b (2026-12-26). Column 15 of the core is simulated from its drawn and extracted layout, and every other block from its schematic (xschem blocks, hand-written goa5t_core), with the other fifteen columns loaded by the drawn column's extracted wiring. No figure comes from the model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C, sf 1.62 V 70 C, fs 1.98 V 0 C). Where a row runs at several corners, the worst figure is given with its corner.

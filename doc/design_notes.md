@@ -317,7 +317,7 @@ The whole sign-off run of 2026-12-25 (schematic) gave a smallest split between t
 
 With the clock stopped after 65 ns and the step allowed to grow to 50 ns, the standby bench gave a change of 71 % at ss and 1.3 % at fs between the two halves of its last microsecond (row standby_settled, at most 1 %, CI run on a clean clone of commit 380019e, schematic). The supply current written out from a copy of the deck at ss (2026-12-25, schematic) alternated between +0.9 uA and -0.9 uA from one time point to the next, and the 0.41 nA that the bench printed was the small difference of those swings. That is the trapezoidal rule ringing on the capacitor currents once the steps grow, not a current of the circuit. With Gear integration the same copy gave a smooth current, 3.9 nA at 63 ns falling to 0.28 nA at 2 us, so the core was also still relaxing.
 
-The bench now integrates with Gear, lets the step grow to 1 ms, and runs for 10 ms (`settle`). It takes the standby current over the last 45 % of the run and prints its change from the 45 % before. At ss the current is flat at 0.151 nA from about 20 us on. The bench also prints the current of each supply branch of the core (columns with their cells, decoder, and the control, delay line and readout together), which adds up to the total. Run with `signoff sim signoff/goa5t.toml standby` at each corner on 2026-12-25 (schematic, this commit):
+The bench now integrates with Gear, lets the step grow to 1 ms, and runs for 10 ms (`settle`). It takes the standby current over the last 45 % of the run and prints its change from the 45 % before. At ss the current is flat at 0.151 nA from about 20 us on. The bench also prints the current of each of the core's supply pins (columns with their cells, decoder, and the control, delay line and readout together), which adds up to the total. Run with `signoff sim signoff/goa5t.toml standby` at each corner on 2026-12-25 (schematic, this commit):
 
 | Corner | Standby current (uA) | Change (%) | Columns, decoder, rest (uA) | Smallest split (%) | CPU (s) |
 |---|---|---|---|---|---|
