@@ -586,3 +586,9 @@ These faults were found in the landed design after its reviews.
      - Minor
      - One supply pin per block kind, tied and measured in the benches.
      - tests/check_core_elements.tcl
+   * - U2
+     - README gave no input hold time, and the access at ss without its Q
+       load or the kit cells' missing layout parasitics.
+     - Moderate
+     - README gives the 2 ns hold, the load and the parasitics.
+     - every core bench holds inputs 2 ns or more

@@ -25,7 +25,7 @@ Every access is self-timed from the rising clock edge at 50 MHz. The read strobe
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Clock, 50 MHz. Inputs are registered on the rising edge |
+| CLK | in | Clock, 50 MHz. Inputs are registered on the rising edge and must be held for 2 ns after it |
 | RST_N | in | Active-low reset. Releasing it starts the calibration |
 | CE | in | Access enable |
 | WEN | in | High for a write, low for a read |
@@ -38,6 +38,8 @@ Every access is self-timed from the rising clock edge at 50 MHz. The read strobe
 | CAL_ERR | out | No code passed. CODE is then 7 |
 
 User accesses must wait for CAL_DONE, because goa5t_cal owns the core's port until then.
+
+CE, WEN, A and D must stay stable for 2 ns after the rising CLK edge that registers them, and every bench of the core holds them at least that long. goa5t_ctrl clocks its input flops through its own clock buffer, so an input that changes right after the edge is taken at that edge at ss and sf. After CAL_DONE, goa5t_cal passes the port to the core without registering it, and the macro has no Liberty view, so the logic that drives the port must give this hold time itself. No bench of the project runs a hold shorter than 2 ns.
 
 goa5t_core has one supply pin per block kind (VDD_CTRL, VDD_DECODER, VDD_DELAY, VDD_COLUMNS and VDD_READOUT) and one ground pin, VSS. Tie the five supply pins together outside the core. They are kept apart so that a testbench can measure each block kind's current.
 
@@ -84,6 +86,8 @@ All figures below come from the CI run on a clean clone of commit 27d1c1b (2026-
 | standby_settled (own) | at most 1 % | 0.17 % at ss, met | standby |
 | standby_split (own) | at least 80 % | 98.3 % at fs, met | standby |
 | guard_margin (own) | at least 0 ns | 0.098 ns at fs, met | mismatch_read, 8 samples at ss and fs (the 40 samples of `make mismatch-read` were not rerun with the dummy-column line) |
+
+Outside the extracted column 15, the kit's standard cells are simulated from the kit's SPICE netlists, which carry no junction areas and no wiring, so the strobe and access figures are shorter than the cells' layout would give, and the calibrated code and cycle count can differ from it. The access is measured with one kit inverter input (sky130_fd_sc_hd__inv_1) on each Q. With the cells' layout parasitics, a heavy load on Q takes the access at ss past its 8 ns limit, so keep the load on Q close to that of the benches. No bench of the project simulates those parasitics.
 
 goa5t ended in SIGNOFF OPEN in that run: every row that failed is on the pending list. goa5t_column ended in SIGNOFF PASS.
 
