@@ -16,18 +16,15 @@ proc read_text {path} {
     return $text
 }
 
-# Split a netlist into subcircuits: name -> {pins lines file}
-proc read_subcircuits {paths} {
-    set definitions [dict create]
+# Split netlists into subcircuits, name -> {pins lines}, added to those given
+proc read_subcircuits {paths {definitions {}}} {
     foreach path $paths {
         if {![file readable $path]} {
             error "$path is missing"
         }
         set text [regsub -all {\n\+} [read_text $path] { }]
         set current {}
-        set number 0
         foreach line [split $text \n] {
-            incr number
             set line [string trim [regsub {(\s\$\s|;).*$} $line {}]]
             if {$line eq "" || [string index $line 0] eq "*"} continue
             set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -48,7 +45,7 @@ proc read_subcircuits {paths} {
                     if {[string match *=* $word] || $word eq "params:"} break
                     lappend pins $word
                 }
-                dict set definitions $current [dict create pins $pins lines {} file $path]
+                dict set definitions $current [dict create pins $pins lines {}]
             } elseif {$card eq ".ends"} {
                 if {$current eq ""} {
                     error "$path: .ends with no open .subckt"
@@ -146,11 +143,12 @@ proc walk {definitions name {stack {}}} {
     return $walked($name)
 }
 
-# Check one hierarchy; returns {devices loads problems}
+# Check one hierarchy over the kit's cells and the given netlists; returns
+# {devices loads problems}
 proc check_hierarchy {top paths} {
-    global walked
+    global walked kit_definitions
     array unset walked
-    if {[catch {read_subcircuits $paths} definitions]} {
+    if {[catch {read_subcircuits $paths $kit_definitions} definitions]} {
         return [list 0 0 [list $definitions]]
     }
     set top [string tolower $top]
@@ -166,8 +164,8 @@ if {![info exists ::env(PDK_ROOT)]} {
     exit 1
 }
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-if {![file readable $kit]} {
-    puts "check_core_elements: FAILED, the kit's standard cell netlist $kit is missing"
+if {[catch {read_subcircuits [list $kit]} kit_definitions]} {
+    puts "check_core_elements: FAILED, the kit's standard cell netlist: $kit_definitions"
     exit 1
 }
 
@@ -184,10 +182,8 @@ foreach path $cases {
     set reason {}
     foreach line [split [read_text $path] \n] {
         regexp {^\*\s*top\s+(\S+)\s*$} $line -> top
-        regexp {^\*\s*expect\s+devices\s+(\d+)\s+loads\s+(\d+)\s*$} $line -> expect_devices expect_loads
-        if {[info exists expect_devices]} {
+        if {[regexp {^\*\s*expect\s+devices\s+(\d+)\s+loads\s+(\d+)\s*$} $line -> expect_devices expect_loads]} {
             set expect [list $expect_devices $expect_loads]
-            unset expect_devices expect_loads
         }
         regexp {^\*\s*must_fail\s+(.+?)\s*$} $line -> reason
     }
@@ -196,7 +192,7 @@ foreach path $cases {
         incr failures
         continue
     }
-    lassign [check_hierarchy $top [list $path $kit]] devices loads problems
+    lassign [check_hierarchy $top [list $path]] devices loads problems
     if {$reason ne ""} {
         if {[llength $problems] == 0} {
             puts "check_core_elements: case $case FAILED, a broken netlist was accepted"
@@ -226,7 +222,7 @@ if {[llength $netlists] == 0} {
     puts "check_core_elements: FAILED, build/xschem holds no netlists (run make netlist)"
     exit 1
 }
-lappend paths {*}$netlists $kit
+lappend paths {*}$netlists
 puts "check_core_elements: walking goa5t_core over [llength $netlists] block netlists and the kit's cells"
 lassign [check_hierarchy goa5t_core $paths] devices loads problems
 foreach problem $problems {
